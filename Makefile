@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# Makefile : netlists, benches, logic and sign-off of nowtune
+# ---------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+BUILD   := build
+
+LEAVES  := nowtune_pair nowtune_bank nowtune_var nowtune_buf nowtune_div4
+XSCHEMS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
+
+# ---- netlists ---------------------------------------------------------------
+.PHONY: netlist
+netlist: $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES))) $(BUILD)/spice/nowtune_core.spice
+
+# xschem writes the top schematic with its .subckt lines commented out, so
+# they are restored here to make each leaf an includable subcircuit.
+$(BUILD)/xschem/%.spice: xschem/%.sch $(XSCHEMS) xschem/xschemrc
+	@mkdir -p $(@D) $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $< >/dev/null
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(@D)/$*.raw.spice > $@
+	@rm -f $(@D)/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+$(BUILD)/spice/nowtune_core.spice: spice/nowtune_core.spice $(BUILD)/xschem/nowtune_pair.spice \
+    $(BUILD)/xschem/nowtune_bank.spice $(BUILD)/xschem/nowtune_var.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# The reference of extract_match is the schematic core with its estimated
+# wire loads, under its own subcircuit names so it can sit beside the core
+# that signoff supplies.
+$(BUILD)/spice/nowtune_ref.spice: $(BUILD)/spice/nowtune_core.spice spice/nowtune.spice \
+    spice/wireload_core.spice
+	@mkdir -p $(@D)
+	cat $(BUILD)/spice/nowtune_core.spice spice/nowtune.spice \
+	  | sed -E 's/\b(nowtune|nowtune_core|nowtune_pair|nowtune_bank|nowtune_bank_unit|nowtune_var(_[a-z0-9_]+)?)\b/\1_ref/g' > $@
+
+# ---- logic ------------------------------------------------------------------
+$(BUILD)/cosim/nowtune_bandsel.vvp: rtl/nowtune_bandsel.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ---- everything from source ------------------------------------------------
+.PHONY: all test signoff check clean
+all: netlist $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/nowtune.toml
+
+# The pending list is printed whatever the verdict, and the verdict's exit
+# status is kept.
+check: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; signoff run signoff/nowtune.toml || status=$$?; \
+	  echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# ---- long records ------------------------------------------------------------
+CORNERS := tt ss_cold ff_hot
+CORNER  ?= tt
+MODE    ?= wide
+RECORDS := doc/records
+SWEEPS  := $(BUILD)/signoff/sweeps.sim
+
+.PHONY: tank kvco
+tank: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	signoff sim sweeps/sweeps.toml tank --corner $(CORNER) --at group=0,1,2,3,4,5,6,7
+	@mkdir -p $(RECORDS)
+	$(PYTHON) -m meas.sweeps tank $(CORNER) $(SWEEPS).tank/spec/tank $(RECORDS)/tank_$(CORNER)
+
+kvco: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	@case "$(MODE)" in wide|narrow) ;; \
+	  *) echo "unknown MODE=$(MODE); use wide or narrow"; exit 2;; esac
+	signoff sim sweeps/sweeps.toml kvco_curve --corner $(CORNER) --at code=0,32,63 \
+	  --at wide=$(if $(filter wide,$(MODE)),1,0)
+	@mkdir -p $(RECORDS)
+	$(PYTHON) -m meas.sweeps kvco $(CORNER) $(MODE) $(SWEEPS).kvco_curve/spec/kvco_curve \
+	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
+
+clean:
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/signoff

@@ -1,0 +1,35 @@
+* nowtune extract_match: core as simulated against the schematic reference
+* ---------------------------------------------------------------------------
+* extract_match.sp : frequency of the core netlist against the reference
+* ---------------------------------------------------------------------------
+* xdut takes the core netlist that signoff supplies (extracted once the core
+* is drawn). xref is the schematic with estimated wire loads, built by the
+* Makefile under other subcircuit names. Both share supplies and controls.
+.include benches/common/macro.spice
+.include benches/common/controls.spice
+.include benches/common/code.spice
+.include build/spice/nowtune_ref.spice
+.option num_threads=1 method=trap reltol=1e-4
+.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3 v(xref.tp)=0.9 v(xref.tn)=0.3
+
+xref vdd 0 ibias_ref en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p_ref lo_n_ref fdiv_ref nowtune_ref
+ibias_ref bsup ibias_ref 50u
+clo_p_ref lo_p_ref 0 100f
+clo_n_ref lo_n_ref 0 100f
+xcounter_ref fdiv_ref fdiv_b_ref vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.tp xdut.tn xref.tp xref.tn
+
+* code 32, wide mode, Vtune 0.6 V
+alter vb5 dc = $&vsup
+tran 10p 50n
+let vd = v(xdut.tp) - v(xdut.tn)
+wrdata extracted.wrdata vd
+let vd = v(xref.tp) - v(xref.tn)
+wrdata schematic.wrdata vd
+.endc
+.end

@@ -1,0 +1,46 @@
+* nowtune handover: narrow-mode Vtune that holds a wide-mode lock
+* ---------------------------------------------------------------------------
+* handover.sp : wide locks at 0.4 and 0.8 V against the narrow curve
+* ---------------------------------------------------------------------------
+.include benches/common/macro.spice
+.include benches/common/controls.spice
+.include benches/common/code.spice
+.option num_threads=1 method=trap reltol=1e-4
+.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.tp xdut.tn
+
+foreach code 0 63
+  let k = 0
+  foreach name vb0 vb1 vb2 vb3 vb4 vb5
+    let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
+    alter $name dc = $&level
+    let k = k + 1
+  end
+
+  * wide-mode locks at the edges of the search's aim
+  alter vmode dc = $&vsup
+  foreach vt 040 080
+    let level = $vt / 100
+    alter vtune dc = $&level
+    tran 10p 50n
+    let vd = v(xdut.tp) - v(xdut.tn)
+    wrdata w_c{$code}_v{$vt}.wrdata vd
+  end
+
+  * narrow-mode curve over the whole Vtune range
+  alter vmode dc = 0
+  foreach vt 000 030 060 090 120
+    let level = $vt / 100
+    alter vtune dc = $&level
+    tran 10p 50n
+    let vd = v(xdut.tp) - v(xdut.tn)
+    wrdata n_c{$code}_v{$vt}.wrdata vd
+  end
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* nowtune overlap: wide-mode spans of codes 15/16, 31/32 and 47/48
+* ---------------------------------------------------------------------------
+* overlap.sp : adjacent-code overlap at the major carries
+* ---------------------------------------------------------------------------
+.include benches/common/macro.spice
+.include benches/common/controls.spice
+.include benches/common/code.spice
+.option num_threads=1 method=trap reltol=1e-4
+.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.tp xdut.tn
+
+foreach code 15 16 31 32 47 48
+  let k = 0
+  foreach name vb0 vb1 vb2 vb3 vb4 vb5
+    let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
+    alter $name dc = $&level
+    let k = k + 1
+  end
+  foreach vt 000 120
+    let level = $vt / 100
+    alter vtune dc = $&level
+    tran 10p 50n
+    let vd = v(xdut.tp) - v(xdut.tn)
+    wrdata w_c{$code}_v{$vt}.wrdata vd
+  end
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+* nowtune supply: mean current of core, buffer and prescaler, both legs on
+* ---------------------------------------------------------------------------
+* supply.sp : supply current over a settled transient
+* ---------------------------------------------------------------------------
+.include benches/common/macro.spice
+.include benches/common/controls.spice
+.include benches/common/code.spice
+.option num_threads=1 method=trap reltol=1e-4
+.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd#branch
+
+* code 32, Vtune mid scale, en = 11
+alter vb5 dc = $&vsup
+tran 10p 100n
+let idd = vdd#branch
+wrdata supply.wrdata idd
+.endc
+.end

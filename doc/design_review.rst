@@ -1,0 +1,128 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : faults found in the plan and their cover
+.. ---------------------------------------------------------------------------
+
+==========================
+nowtune Design Review
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan, and who worked concrete cases through it. Each
+fault that held is listed below with its fix and the bench or test in this
+repository that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - With the varactor gates on the tank, the swing inverts the channel and
+       the frequency peaks inside the tuning range (Vtune 0.5 to 0.7 V), so
+       Kvco changes sign near the 0.6 V hold.
+     - blocks band select
+     - Varactor gates AC-coupled through cap_cmim and biased apart from the
+       tank, with the branch chosen on the C-V bench.
+     - ``benches/cv.sp`` at tt, ss_cold and ff_hot; ``kvco`` prints
+       ``slope_sign_changes`` at codes 0, 32 and 63
+   * - DR2
+     - Two windows each one count off and a target rounded by half a count
+       move the nearest-code decision by 1.5 counts, so a target 3.25 MHz
+       above a code at ff_hot is missed.
+     - risks band select
+     - Each half of the 0.4 to 0.8 V window must move the frequency by half
+       the largest code step plus 1.5 counts.
+     - ``kvco`` prints ``half_window_min_mhz``; the model's own row on the
+       half-window margin is pending with the model
+   * - DR3
+     - Parking the wide segment at 0.6 V moves the frequency of a lock, and
+       the narrow loop can need a Vtune outside 0 to 1.2 V.
+     - breaks the hand-over
+     - The search aims the wide-mode lock at 0.4 to 0.8 V, and the narrow
+       segment is sized to reach those frequencies.
+     - ``handover`` bench and its own row ``handover_reach`` at ss_cold and
+       ff_hot
+   * - DR4
+     - Switched-off bank nodes pulled to vdd follow the tank swing and peak
+       near 1.7 V at ff_hot.
+     - oxide reliability
+     - Off nodes biased at about 0.7 V from kit resistors, on nodes at vss.
+     - ``devvolt`` bench and its own row ``device_voltage`` (at most 1.5 V at
+       ff_hot, codes 0 and 63, every MOS device)
+   * - DR5
+     - An NMOS follower puts the prescaler's input common mode below what its
+       clock pair and tail need, so the first latch's tail leaves saturation.
+     - blocks prescaler and count
+     - The prescaler AC-couples its input and biases its clock pair from its
+       own reference.
+     - ``benches/div4.sp`` prints the first latch's tail margin over VDSAT
+   * - DR6
+     - At ss_cold, code 63 and the low enable level, the loop gain is low and
+       start-up from a thermal-noise-sized disturbance can exceed 200 ns.
+     - risks start-up
+     - gm sized at code 63, ss_cold and the low enable level; the row takes
+       the worst of four cases.
+     - ``startup`` bench, en 00 to 01 and 00 to 11 at codes 0 and 63
+   * - DR7
+     - The locked rows imply about 430 transient points, which can overrun the
+       CI time.
+     - risks CI time
+     - Benches start near the settled swing, run all points in one session
+       and save only what they measure.
+     - README table of CI time per bench, measured
+
+2 Second Review
+===============
+
+A second reading of the plan raised the cases below. Each is listed with what
+was done. Cases that depend on parts not built yet stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The hand-over formula of the plan drops a term. Equal frequency after
+       the mode change needs Vn = 0.6 + (Vw - 0.6)/r, so a lock at 0.8 V with
+       r = 0.35 needs 1.17 V, and the narrow segment alone may not reach it.
+     - breaks the hand-over
+     - The formula is corrected here. The narrow segment's reach is measured
+       on transistors against wide-mode locks at 0.4 and 0.8 V.
+     - ``handover`` bench (own row ``handover_reach``); the same check at every
+       code on the model is pending
+   * - R2
+     - Band select has no wait after start, so a search started together
+       with enable counts a window while the oscillator is still starting.
+     - finishes on a wrong code
+     - The logic waits 128 reference cycles (2.56 us) after start and 4 after
+       each code step, and holds hold_vtune from start. The user's loop
+       filter must settle to 0.6 V within that wait.
+     - ``rtl/nowtune_bandsel.sv``; the logic bench with start and enable
+       together is pending
+   * - R3
+     - The buffer's and prescaler's wire loads would vanish with the core's
+       when the core is extracted.
+     - hides a weak buffer
+     - Wire loads are split. ``spice/wireload_core.spice`` goes with the core
+       schematic, and ``spice/wireload_chain.spice`` stays in every run.
+     - ``spice/nowtune.spice``
+   * - R4
+     - The prescaler rows can pass at the high enable level while the low
+       level, with about two thirds of the tank current, gives too little
+       swing.
+     - hides a failing state
+     - The prescaler bench runs both enable levels and reports the least swing
+       and the worst ratio.
+     - ``prescaler`` bench, points ``e11`` and ``e01``

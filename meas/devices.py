@@ -1,0 +1,67 @@
+# ---------------------------------------------------------------------------
+# devices.py : worst terminal voltages of every MOS device
+# ---------------------------------------------------------------------------
+"""Reads an ngspice expanded listing and node waveforms, and gives the
+largest |Vgs|, |Vgd| and |Vds| of every MOS device over the run."""
+
+import os
+import re
+
+import numpy as np
+
+from meas import waveform
+from meas.waveform import MeasureError
+
+# "  212 : n.x1.xmn.nsg13_lv_nmos d g s b model ..." from `listing e`
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+\.nsg13_(?:lv|hv)_[np]mos)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s",
+                    re.IGNORECASE)
+
+
+def read_devices(path):
+    """Map of device name to its (drain, gate, source, bulk) nodes."""
+    devices = {}
+    try:
+        handle = open(path, errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    with handle:
+        for line in handle:
+            match = DEVICE.match(line)
+            if match:
+                devices[match.group(1)] = tuple(node.lower() for node in match.groups()[1:])
+    if not devices:
+        raise MeasureError(f"{path}: no MOS device in the listing")
+    return devices
+
+
+def node_voltage(columns, node):
+    if node in ("0", "gnd"):
+        return np.zeros_like(columns["time"])
+    if node not in columns:
+        raise MeasureError(f"node {node} was not written")
+    return columns[node]
+
+
+def worst_voltages(devices, columns):
+    """Largest |Vgs|, |Vgd| and |Vds| over time and devices, with the device."""
+    columns = {name.lower(): values for name, values in columns.items()}
+    worst = {"vgs": ("", 0.0), "vgd": ("", 0.0), "vds": ("", 0.0)}
+    for name, (drain, gate, source, _bulk) in devices.items():
+        vd, vg, vs = (node_voltage(columns, node) for node in (drain, gate, source))
+        for kind, value in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
+            peak = float(np.max(np.abs(value)))
+            if peak > worst[kind][1]:
+                worst[kind] = (name, peak)
+    return worst
+
+
+def devvolt(folder, labels=("c0", "c63")):
+    devices = read_devices(os.path.join(folder, "devices.txt"))
+    overall = {}
+    for label in labels:
+        columns = waveform.read_wrdata(os.path.join(folder, f"{label}.wrdata"))
+        for kind, (name, peak) in worst_voltages(devices, columns).items():
+            waveform.emit(f"{kind}_{label}_max_v", peak)
+            print(f"# worst {kind} at {label}: {name}")
+            overall[f"{kind}_{label}"] = peak
+    waveform.emit("v_max_v", waveform.worst(overall, "max")[1])

@@ -1,0 +1,335 @@
+# ---------------------------------------------------------------------------
+# figures.py : bench figures from the points a deck wrote
+# ---------------------------------------------------------------------------
+"""Turns the wrdata files of one bench run into the figures signoff judges.
+
+Run as `python3 -m meas.figures BENCH [FOLDER]`; FOLDER defaults to
+$SIGNOFF_DIR. Any missing point or unreadable waveform stops the run with an
+error, so no figure is printed from a part of the points.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from meas import waveform
+from meas.waveform import MeasureError, emit
+
+SETTLED_NS = 10.0          # frequency benches start near the settled swing
+WINDOW_NS = 16 * 20.0      # short counting window, 16 reference cycles
+COUNT_FROM_NS = 150.0      # the code is settled and the window not yet open
+
+
+# ============================================================================
+# Points
+# ============================================================================
+
+def load(folder, label):
+    return waveform.read_wrdata(os.path.join(folder, f"{label}.wrdata"))
+
+
+def tank_frequency(folder, label, start_ns=SETTLED_NS):
+    columns = load(folder, label)
+    time = waveform.column(columns, "time")
+    return waveform.frequency(time, waveform.column(columns, "vd"), start=start_ns * 1e-9)
+
+
+def code_label(code, vtune, mode="w"):
+    return f"{mode}_c{code}_v{round(vtune * 100):03d}"
+
+
+# ============================================================================
+# Tuning
+# ============================================================================
+
+COVERAGE_POINTS = [(code, vtune) for code in (0, 63) for vtune in (0.0, 0.6, 1.2)]
+
+
+def coverage(folder):
+    found = {code_label(c, v): tank_frequency(folder, code_label(c, v)) for c, v in COVERAGE_POINTS}
+    for label, value in found.items():
+        emit(f"f_{label}_ghz", value / 1e9)
+    emit("f_low_ghz", waveform.worst(found, "min")[1] / 1e9)
+    emit("f_high_ghz", waveform.worst(found, "max")[1] / 1e9)
+
+
+OVERLAP_PAIRS = [(15, 16), (31, 32), (47, 48)]
+
+
+def overlap_pct(span_a, span_b):
+    """Shared part of two frequency intervals over the smaller one, in percent."""
+    low_a, high_a = sorted(span_a)
+    low_b, high_b = sorted(span_b)
+    smaller = min(high_a - low_a, high_b - low_b)
+    if smaller <= 0:
+        raise MeasureError("a code has no tuning span")
+    return 100.0 * (min(high_a, high_b) - max(low_a, low_b)) / smaller
+
+
+def overlap(folder):
+    spans = {}
+    for pair in OVERLAP_PAIRS:
+        for code in pair:
+            spans[code] = (tank_frequency(folder, code_label(code, 0.0)),
+                           tank_frequency(folder, code_label(code, 1.2)))
+    results = {f"{a}_{b}": overlap_pct(spans[a], spans[b]) for a, b in OVERLAP_PAIRS}
+    for name, value in results.items():
+        emit(f"overlap_{name}_pct", value)
+    emit("overlap_min_pct", waveform.worst(results, "min")[1])
+
+
+KVCO_STEP = 0.05
+SLOPE_VTUNES = (0.0, 0.4, 0.6, 0.8, 1.2)
+SLOPE_CODES = (0, 32, 63)
+
+
+def slope_sign_changes(frequencies):
+    """Sign changes of f against Vtune, ignoring steps under 10 kHz."""
+    steps = np.diff(np.asarray(frequencies, dtype=float))
+    signs = np.sign(np.where(np.abs(steps) < 1e4, 0.0, steps))
+    signs = signs[signs != 0]
+    return int(np.count_nonzero(signs[1:] != signs[:-1]))
+
+
+def kvco(folder):
+    gains = {}
+    for mode in ("w", "n"):
+        low = tank_frequency(folder, code_label(32, 0.6 - KVCO_STEP, mode))
+        high = tank_frequency(folder, code_label(32, 0.6 + KVCO_STEP, mode))
+        gains[mode] = (high - low) / (2 * KVCO_STEP)
+    if gains["w"] == 0:
+        raise MeasureError("wide-mode gain is zero")
+    emit("kvco_wide_mhz_per_v", gains["w"] / 1e6)
+    emit("kvco_narrow_mhz_per_v", gains["n"] / 1e6)
+    emit("kvco_ratio", gains["n"] / gains["w"])
+
+    changes, halves = 0, {}
+    for code in SLOPE_CODES:
+        curve = [tank_frequency(folder, code_label(code, v)) for v in SLOPE_VTUNES]
+        for vtune, value in zip(SLOPE_VTUNES, curve):
+            emit(f"f_{code_label(code, vtune)}_ghz", value / 1e9)
+        changes += slope_sign_changes(curve)
+        by_vtune = dict(zip(SLOPE_VTUNES, curve))
+        halves[f"c{code}_low"] = abs(by_vtune[0.6] - by_vtune[0.4])
+        halves[f"c{code}_high"] = abs(by_vtune[0.8] - by_vtune[0.6])
+    emit("slope_sign_changes", changes)
+    emit("half_window_min_mhz", waveform.worst(halves, "min")[1] / 1e6)
+
+
+HANDOVER_CODES = (0, 63)
+HANDOVER_LOCKS = (0.4, 0.8)
+HANDOVER_CURVE = (0.0, 0.3, 0.6, 0.9, 1.2)
+
+
+def narrow_vtune(curve, target):
+    """Narrow-mode Vtune that gives target on a monotonic curve, or None."""
+    vtunes = np.array([vtune for vtune, _ in curve])
+    values = np.array([value for _, value in curve])
+    if slope_sign_changes(values) != 0:
+        raise MeasureError("narrow-mode curve is not monotonic")
+    if values[-1] < values[0]:
+        vtunes, values = vtunes[::-1], values[::-1]
+    if not values[0] <= target <= values[-1]:
+        return None
+    return float(np.interp(target, values, vtunes))
+
+
+def handover(folder):
+    margins = {}
+    for code in HANDOVER_CODES:
+        curve = [(v, tank_frequency(folder, code_label(code, v, "n"))) for v in HANDOVER_CURVE]
+        low = min(value for _, value in curve)
+        high = max(value for _, value in curve)
+        for lock in HANDOVER_LOCKS:
+            target = tank_frequency(folder, code_label(code, lock))
+            vtune = narrow_vtune(curve, target)
+            label = f"c{code}_v{round(lock * 100):03d}"
+            if vtune is not None:
+                emit(f"vn_{label}_v", vtune)
+            margins[label] = min(target - low, high - target)
+            emit(f"reach_{label}_mhz", margins[label] / 1e6)
+    emit("reach_margin_mhz", waveform.worst(margins, "min")[1] / 1e6)
+
+
+# ============================================================================
+# Output chain
+# ============================================================================
+
+PRESCALER_POINTS = [(enable, code, vtune) for enable in ("e11", "e01")
+                    for code in (0, 63) for vtune in (0.0, 1.2)]
+
+
+def prescaler(folder):
+    swings, ratios = {}, {}
+    for enable, code, vtune in PRESCALER_POINTS:
+        label = f"{enable}_{code_label(code, vtune)}"
+        columns = load(folder, label)
+        time = waveform.column(columns, "time")
+        start = SETTLED_NS * 1e-9
+        lo = waveform.column(columns, "vlo")
+        fdiv = waveform.column(columns, "fdiv")
+        swings[label] = waveform.swing_pp(time, lo, start=start)
+        f_in = waveform.frequency(time, lo, start=start)
+        f_out = waveform.frequency(time, fdiv, start=start, level=0.5 * (fdiv.max() + fdiv.min()),
+                                   min_crossings=20)
+        ratios[label] = f_in / f_out
+    for label in swings:
+        emit(f"swing_{label}_mvpp", swings[label] * 1e3)
+        emit(f"ratio_{label}", ratios[label])
+    emit("swing_mvpp", waveform.worst(swings, "min")[1] * 1e3)
+    error = {label: abs(value - 4.0) for label, value in ratios.items()}
+    emit("div_ratio", ratios[waveform.worst(error, "max")[0]])
+
+
+# ============================================================================
+# Start-up and supply
+# ============================================================================
+
+STARTUP_CASES = [f"{enable}_c{code}" for enable in ("e01", "e11") for code in (0, 63)]
+ENABLE_NS = 5.0
+
+
+def startup(folder):
+    times = {}
+    for label in STARTUP_CASES:
+        columns = load(folder, label)
+        times[label] = waveform.settle_time(waveform.column(columns, "time"),
+                                            waveform.column(columns, "vd"), ENABLE_NS * 1e-9)
+        emit(f"t_start_{label}_ns", times[label] * 1e9)
+    emit("t_start_ns", waveform.worst(times, "max")[1] * 1e9)
+
+
+def supply(folder, start_ns=20.0):
+    columns = load(folder, "supply")
+    time = waveform.column(columns, "time")
+    current = -waveform.column(columns, "idd")
+    keep = time >= start_ns * 1e-9
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("too few points after settling")
+    mean = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    emit("idd_ma", mean * 1e3)
+
+
+# ============================================================================
+# Parasitic centring
+# ============================================================================
+
+def extract_match(folder):
+    extracted = tank_frequency(folder, "extracted")
+    schematic = tank_frequency(folder, "schematic")
+    emit("f_extracted_ghz", extracted / 1e9)
+    emit("f_schematic_ghz", schematic / 1e9)
+    emit("freq_error_pct", 100.0 * abs(extracted - schematic) / schematic)
+
+
+# ============================================================================
+# Phase noise estimate
+# ============================================================================
+
+BOLTZMANN = 1.380649e-23
+COIL_NH = 2.0
+OFFSET_HZ = 1e6
+
+
+def phase_noise_dbc(current_density, frequency, amplitude_pk, offset=OFFSET_HZ,
+                    inductance=COIL_NH * 1e-9):
+    """Phase noise of a parallel tank driven by a white noise current.
+
+    current_density is the single-sided density across the tank in A/rtHz,
+    amplitude_pk the differential peak swing. The tank capacitance follows
+    from resonance with the coil.
+    """
+    if min(current_density, frequency, amplitude_pk, offset) <= 0:
+        raise MeasureError("phase noise needs positive density, frequency and swing")
+    capacitance = 1.0 / ((2 * np.pi * frequency) ** 2 * inductance)
+    charge = capacitance * amplitude_pk
+    ratio = current_density ** 2 / (4 * charge ** 2 * (2 * np.pi * offset) ** 2)
+    return 10 * np.log10(ratio)
+
+
+def phase_noise(folder):
+    columns = load(folder, "swing")
+    time = waveform.column(columns, "time")
+    vd = waveform.column(columns, "vd")
+    start = SETTLED_NS * 1e-9
+    frequency = waveform.frequency(time, vd, start=start)
+    amplitude = 0.5 * waveform.swing_pp(time, vd, start=start)
+    noise = waveform.read_wrdata(os.path.join(folder, "noise.wrdata"))
+    scale = waveform.column(noise, "frequency")
+    density = float(np.interp(frequency, scale, waveform.column(noise, "density")))
+    emit("f_osc_ghz", frequency / 1e9)
+    emit("swing_pk_v", amplitude)
+    emit("noise_density_pa_rthz", density * 1e12)
+    emit("pn_1mhz_dbc", phase_noise_dbc(density, frequency, amplitude))
+
+
+# ============================================================================
+# Whole circuit with the logic
+# ============================================================================
+
+COUNT_BITS = [f"c{bit}" for bit in range(10, -1, -1)]
+
+
+def logic_word(columns, names, threshold):
+    """Unsigned value of logic waveforms at the last point, first name MSB."""
+    word = 0
+    for name in names:
+        word = 2 * word + int(waveform.column(columns, name)[-1] > threshold)
+    return word
+
+
+def count(folder):
+    columns = load(folder, "count")
+    time = waveform.column(columns, "time")
+    threshold = 0.5 * float(waveform.column(columns, "vsup_level")[-1])
+    if waveform.column(columns, "done")[-1] < threshold:
+        raise MeasureError("the counting window never finished")
+    counted = logic_word(columns, COUNT_BITS, threshold)
+    fdiv = waveform.column(columns, "fdiv")
+    f_div = waveform.frequency(time, fdiv, start=COUNT_FROM_NS * 1e-9, level=threshold)
+    expected = f_div * WINDOW_NS * 1e-9
+    emit("count_value", counted)
+    emit("count_expected", expected)
+    emit("f_div_mhz", f_div / 1e6)
+    emit("count_error", abs(counted - expected))
+
+
+def devvolt(folder):
+    from meas import devices
+    devices.devvolt(folder)
+
+
+BENCHES = {
+    "coverage": coverage,
+    "overlap": overlap,
+    "kvco": kvco,
+    "prescaler": prescaler,
+    "startup": startup,
+    "supply": supply,
+    "extract_match": extract_match,
+    "count": count,
+    "devvolt": devvolt,
+    "handover": handover,
+    "phase_noise": phase_noise,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.figures {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,119 @@
+# ---------------------------------------------------------------------------
+# sweeps.py : tuning records of make tank and make kvco
+# ---------------------------------------------------------------------------
+"""Collects the points of the sweep benches into a CSV and a plot.
+
+    python3 -m meas.sweeps tank CORNER SOURCE OUTPUT_STEM
+    python3 -m meas.sweeps kvco CORNER MODE SOURCE OUTPUT_STEM
+
+SOURCE is the bench folder that signoff sim wrote (its runs are named
+CORNER_PARAMETER_VALUE); OUTPUT_STEM gets .csv and .png.
+"""
+
+import glob
+import os
+import re
+import sys
+
+from meas import figures
+from meas.waveform import MeasureError
+
+POINT = re.compile(r"([wn])_c(\d+)_v(\d{3})\.wrdata$")
+TANK_VTUNES = (0.0, 0.6, 1.2)
+KVCO_CODES = (0, 32, 63)
+
+
+def collect(source, corner):
+    """Frequency of every point under the runs of one corner, by (mode, code, vtune)."""
+    runs = sorted(glob.glob(os.path.join(source, f"{corner}_*")))
+    if not runs:
+        raise MeasureError(f"no runs of corner {corner} under {source}")
+    points = {}
+    for run in runs:
+        for path in sorted(glob.glob(os.path.join(run, "*.wrdata"))):
+            match = POINT.search(os.path.basename(path))
+            if not match:
+                continue
+            mode, code, hundredths = match.group(1), int(match.group(2)), int(match.group(3))
+            label = os.path.basename(path)[: -len(".wrdata")]
+            points[(mode, code, hundredths / 100)] = figures.tank_frequency(run, label)
+    return points
+
+
+def require(points, keys):
+    missing = [key for key in keys if key not in points]
+    if missing:
+        raise MeasureError(f"{len(missing)} points missing, first {missing[0]}")
+
+
+def tank(corner, source, stem):
+    points = collect(source, corner)
+    require(points, [("w", code, v) for code in range(64) for v in TANK_VTUNES])
+    with open(f"{stem}.csv", "w") as handle:
+        handle.write(f"# make tank CORNER={corner}: wide mode, frequency in GHz, schematic core\n")
+        handle.write("code,f_vtune_0v0,f_vtune_0v6,f_vtune_1v2\n")
+        for code in range(64):
+            values = [points[("w", code, v)] / 1e9 for v in TANK_VTUNES]
+            handle.write(f"{code}," + ",".join(f"{value:.5f}" for value in values) + "\n")
+    plot(stem, f"make tank CORNER={corner} (schematic core)", "bank code", "frequency (GHz)",
+         [(f"Vtune {v:.1f} V", list(range(64)), [points[("w", c, v)] / 1e9 for c in range(64)])
+          for v in TANK_VTUNES], band=True)
+
+
+def kvco(corner, mode, source, stem):
+    letter = {"wide": "w", "narrow": "n"}[mode]
+    points = collect(source, corner)
+    vtunes = [step / 10 for step in range(13)]
+    require(points, [(letter, code, v) for code in KVCO_CODES for v in vtunes])
+    curves = []
+    with open(f"{stem}.csv", "w") as handle:
+        handle.write(f"# make kvco MODE={mode} at {corner}: Kvco in MHz/V between 0.1 V steps, schematic core\n")
+        handle.write("vtune_mid," + ",".join(f"kvco_code_{code}" for code in KVCO_CODES) + "\n")
+        gains = {}
+        for code in KVCO_CODES:
+            values = [points[(letter, code, v)] for v in vtunes]
+            gains[code] = [(b - a) / 0.1 / 1e6 for a, b in zip(values, values[1:])]
+        middles = [v + 0.05 for v in vtunes[:-1]]
+        for index, middle in enumerate(middles):
+            handle.write(f"{middle:.2f}," + ",".join(f"{gains[c][index]:.2f}" for c in KVCO_CODES) + "\n")
+        curves = [(f"code {code}", middles, gains[code]) for code in KVCO_CODES]
+    plot(stem, f"make kvco MODE={mode} at {corner} (schematic core)", "Vtune (V)", "Kvco (MHz/V)", curves)
+
+
+def plot(stem, title, xlabel, ylabel, curves, band=False):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=80)
+    for label, xs, ys in curves:
+        axes.plot(xs, ys, marker=".", label=label)
+    if band:
+        axes.axhspan(1.472, 1.704, color="0.9", label="required band")
+    axes.set_title(title)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.4)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(f"{stem}.png")
+    pyplot.close(figure)
+
+
+def main(argv):
+    try:
+        if len(argv) == 5 and argv[1] == "tank":
+            tank(argv[2], argv[3], argv[4])
+        elif len(argv) == 6 and argv[1] == "kvco" and argv[3] in ("wide", "narrow"):
+            kvco(argv[2], argv[3], argv[4], argv[5])
+        else:
+            print(__doc__.strip(), file=sys.stderr)
+            return 2
+    except MeasureError as error:
+        print(f"sweep failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

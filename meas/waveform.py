@@ -1,0 +1,167 @@
+# ---------------------------------------------------------------------------
+# waveform.py : ngspice wrdata reading and waveform measures
+# ---------------------------------------------------------------------------
+"""Frequency, swing and settling taken from ngspice wrdata files.
+
+Every function raises MeasureError when its input cannot give a figure, so a
+bench never prints a stale or made-up value.
+"""
+
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give the figure asked for."""
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if not header or not rows:
+        raise MeasureError(f"{path}: empty")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no column {name}; have {', '.join(columns)}")
+    return columns[name]
+
+
+# ============================================================================
+# Crossings and frequency
+# ============================================================================
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Interpolated times at which value crosses level on the given edge."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, start=0.0, stop=None, level=0.0, min_crossings=50):
+    """Mean frequency from a line fitted through rising-crossing times."""
+    keep = time >= start
+    if stop is not None:
+        keep &= time <= stop
+    times = crossings(time[keep], value[keep], level, "rise")
+    if len(times) < min_crossings:
+        raise MeasureError(f"{len(times)} crossings, need {min_crossings}")
+    cycles = np.arange(len(times))
+    period = np.polyfit(cycles, times, 1)[0]
+    if period <= 0:
+        raise MeasureError("crossing times do not increase")
+    return 1.0 / period
+
+
+def swing_pp(time, value, start=0.0, stop=None):
+    """Peak-to-peak swing over the window, as the mean of per-cycle extremes."""
+    keep = time >= start
+    if stop is not None:
+        keep &= time <= stop
+    t, v = time[keep], value[keep]
+    if len(t) < 4:
+        raise MeasureError("too few points for a swing")
+    middle = 0.5 * (v.max() + v.min())
+    rises = crossings(t, v, middle, "rise")
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} cycles, need 3 for a swing")
+    highs, lows = [], []
+    for first, last in zip(rises[:-1], rises[1:]):
+        cycle = (t >= first) & (t < last)
+        highs.append(v[cycle].max())
+        lows.append(v[cycle].min())
+    return float(np.mean(highs) - np.mean(lows))
+
+
+# ============================================================================
+# Envelope and settling
+# ============================================================================
+
+def envelope(time, value, level=0.0):
+    """Cycle-by-cycle peak-to-peak and the time at the end of each cycle."""
+    rises = crossings(time, value, level, "rise")
+    ends, sizes = [], []
+    for first, last in zip(rises[:-1], rises[1:]):
+        cycle = (time >= first) & (time < last)
+        if np.count_nonzero(cycle) < 2:
+            continue
+        ends.append(last)
+        sizes.append(value[cycle].max() - value[cycle].min())
+    return np.array(ends), np.array(sizes)
+
+
+def settle_time(time, value, enable_time, fraction=0.9, final_cycles=20):
+    """Delay from enable_time to the first cycle at fraction of the final swing."""
+    ends, sizes = envelope(time, value)
+    if len(sizes) < final_cycles + 5:
+        raise MeasureError(f"{len(sizes)} cycles, need {final_cycles + 5}")
+    final = float(np.mean(sizes[-final_cycles:]))
+    spread = np.ptp(sizes[-final_cycles:]) / final
+    if spread > 0.05:
+        raise MeasureError(f"swing still moving by {spread:.1%} at the end")
+    reached = np.nonzero(sizes >= fraction * final)[0]
+    first = ends[reached[0]] - enable_time
+    if first < 0:
+        raise MeasureError("swing reached before enable")
+    return float(first)
+
+
+# ============================================================================
+# Picking the worst
+# ============================================================================
+
+def worst(values, sense):
+    """Least (sense 'min') or greatest (sense 'max') of named values."""
+    if not values:
+        raise MeasureError("nothing to choose from")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} has no value")
+    pick = min if sense == "min" else max
+    if sense not in ("min", "max"):
+        raise MeasureError(f"sense must be min or max, not {sense}")
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def emit(name, value, digits=6):
+    """Print a figure the way signoff reads it."""
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}g}", flush=True)

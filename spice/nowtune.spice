@@ -1,0 +1,16 @@
+* ---------------------------------------------------------------------------
+* nowtune.spice : macro top, core with coil, buffer and prescaler
+* ---------------------------------------------------------------------------
+
+.subckt nowtune vdd vss ibias en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p lo_n fdiv
+
+xcore  tp tn ct vtune mode b5 b4 b3 b2 b1 b0 en1 en0 ibias ibuf idiv vdd vss nowtune_core
+xcoil  tp tn ct vss nowtune_coil
+xbuf   tp tn lo_p lo_n vdd vss ibuf nowtune_buf
+xdiv   lo_p lo_n fdiv vdd vss idiv en0 nowtune_div4
+
+* estimated wire loads
+xwire_core  tp tn ct vss nowtune_wireload_core
+xwire_chain tp tn lo_p lo_n fdiv vss nowtune_wireload_chain
+
+.ends nowtune

@@ -1,0 +1,249 @@
+# ---------------------------------------------------------------------------
+# test_figures.py : bench figures from synthetic points
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from meas import figures
+from meas.waveform import MeasureError
+
+STEP = 5e-12
+
+
+def write(folder, label, **signals):
+    names = list(signals)
+    length = len(next(iter(signals.values())))
+    time = np.arange(length) * STEP
+    with open(folder / f"{label}.wrdata", "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for index in range(length):
+            handle.write(" ".join(f"{value:.10e}" for value in
+                                  [time[index]] + [signals[name][index] for name in names]) + "\n")
+
+
+def tone(frequency, amplitude=0.6, stop=50e-9, offset=0.0):
+    time = np.arange(0, stop, STEP)
+    return offset + amplitude * np.sin(2 * math.pi * frequency * time + 0.2)
+
+
+def figures_of(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+# ---- coverage -----------------------------------------------------------------
+
+def test_coverage_edges(tmp_path, capsys):
+    table = {0: (1.70e9, 1.75e9, 1.80e9), 63: (1.36e9, 1.38e9, 1.40e9)}
+    for code, values in table.items():
+        for vtune, value in zip((0.0, 0.6, 1.2), values):
+            write(tmp_path, figures.code_label(code, vtune), vd=tone(value))
+    figures.coverage(tmp_path)
+    found = figures_of(capsys)
+    assert found["f_low_ghz"] == pytest.approx(1.36, rel=1e-4)
+    assert found["f_high_ghz"] == pytest.approx(1.80, rel=1e-4)
+
+
+def test_coverage_missing_point_fails(tmp_path):
+    write(tmp_path, figures.code_label(0, 0.0), vd=tone(1.7e9))
+    with pytest.raises(MeasureError):
+        figures.coverage(tmp_path)
+
+
+# ---- overlap ------------------------------------------------------------------
+
+@pytest.mark.parametrize("first,second", [((1.0, 2.0), (1.5, 3.0)), ((1.5, 3.0), (1.0, 2.0))])
+def test_overlap_share_of_smaller_span_in_both_orders(first, second):
+    assert figures.overlap_pct(first, second) == pytest.approx(50.0)
+
+
+def test_overlap_gap_is_negative():
+    assert figures.overlap_pct((1.0, 2.0), (2.5, 3.0)) == pytest.approx(-100.0)
+
+
+def test_overlap_least_pair(tmp_path, capsys):
+    spans = {15: (1.600, 1.640), 16: (1.630, 1.670), 31: (1.500, 1.540), 32: (1.520, 1.560),
+             47: (1.400, 1.440), 48: (1.436, 1.476)}
+    for code, (low, high) in spans.items():
+        write(tmp_path, figures.code_label(code, 0.0), vd=tone(low * 1e9))
+        write(tmp_path, figures.code_label(code, 1.2), vd=tone(high * 1e9))
+    figures.overlap(tmp_path)
+    found = figures_of(capsys)
+    assert found["overlap_15_16_pct"] == pytest.approx(25.0, abs=0.1)
+    assert found["overlap_31_32_pct"] == pytest.approx(50.0, abs=0.1)
+    assert found["overlap_min_pct"] == pytest.approx(10.0, abs=0.1)
+
+
+# ---- kvco ---------------------------------------------------------------------
+
+def kvco_points(folder, wide_gain, narrow_gain, fold=False):
+    centre = 1.55e9
+    for vtune in (0.55, 0.65):
+        write(folder, figures.code_label(32, vtune), vd=tone(centre + wide_gain * (vtune - 0.6)))
+        write(folder, figures.code_label(32, vtune, "n"), vd=tone(centre + narrow_gain * (vtune - 0.6)))
+    for code in figures.SLOPE_CODES:
+        for vtune in figures.SLOPE_VTUNES:
+            bend = -2 * wide_gain * max(vtune - 0.8, 0) if fold else 0.0
+            write(folder, figures.code_label(code, vtune),
+                  vd=tone(centre - code * 1e6 + wide_gain * (vtune - 0.6) + bend))
+
+
+def test_kvco_ratio_and_slope(tmp_path, capsys):
+    kvco_points(tmp_path, 50e6, 20e6)
+    figures.kvco(tmp_path)
+    found = figures_of(capsys)
+    assert found["kvco_wide_mhz_per_v"] == pytest.approx(50.0, rel=1e-3)
+    assert found["kvco_ratio"] == pytest.approx(0.4, rel=1e-3)
+    assert found["slope_sign_changes"] == 0
+    assert found["half_window_min_mhz"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_kvco_ratio_keeps_sign_and_sees_a_fold(tmp_path, capsys):
+    kvco_points(tmp_path, 50e6, -20e6, fold=True)
+    figures.kvco(tmp_path)
+    found = figures_of(capsys)
+    assert found["kvco_ratio"] == pytest.approx(-0.4, rel=1e-3)
+    assert found["slope_sign_changes"] == 3
+
+
+# ---- prescaler ------------------------------------------------------------------
+
+def square(frequency, stop=80e-9, high=1.2):
+    return high * (tone(frequency, 1.0, stop) > 0)
+
+
+@pytest.mark.parametrize("divide,expected", [(4, 4.0), (2, 2.0)])
+def test_prescaler_ratio_and_swing(tmp_path, capsys, divide, expected):
+    for enable, code, vtune in figures.PRESCALER_POINTS:
+        amplitude = 0.2 if (enable, code, vtune) == ("e01", 63, 0.0) else 0.3
+        label = f"{enable}_{figures.code_label(code, vtune)}"
+        write(tmp_path, label, vlo=tone(1.6e9, amplitude, 80e-9), fdiv=square(1.6e9 / divide))
+    figures.prescaler(tmp_path)
+    found = figures_of(capsys)
+    assert found["div_ratio"] == pytest.approx(expected, rel=1e-4)
+    assert found["swing_mvpp"] == pytest.approx(400.0, rel=5e-3)
+
+
+def test_prescaler_worst_ratio_in_both_orders(tmp_path, capsys):
+    for index, (enable, code, vtune) in enumerate(figures.PRESCALER_POINTS):
+        divide = 2 if index in (0, len(figures.PRESCALER_POINTS) - 1) else 4
+        label = f"{enable}_{figures.code_label(code, vtune)}"
+        write(tmp_path, label, vlo=tone(1.6e9, 0.3, 80e-9), fdiv=square(1.6e9 / divide))
+    figures.prescaler(tmp_path)
+    assert figures_of(capsys)["div_ratio"] == pytest.approx(2.0, rel=1e-4)
+
+
+# ---- start-up and supply --------------------------------------------------------
+
+def growing(tau, stop=250e-9):
+    time = np.arange(0, stop, STEP)
+    enable = figures.ENABLE_NS * 1e-9
+    envelope = np.where(time > enable, 1 - np.exp(-(time - enable) / tau), 0.0)
+    return 0.6 * envelope * np.sin(2 * math.pi * 1.6e9 * time)
+
+
+def test_startup_takes_the_slowest_case(tmp_path, capsys):
+    for index, label in enumerate(figures.STARTUP_CASES):
+        write(tmp_path, label, vd=growing(20e-9 if index == 1 else 10e-9))
+    figures.startup(tmp_path)
+    assert figures_of(capsys)["t_start_ns"] == pytest.approx(20 * math.log(10), abs=1.5)
+
+
+def test_supply_mean_current(tmp_path, capsys):
+    write(tmp_path, "supply", idd=np.full(20000, -5e-3))
+    figures.supply(tmp_path)
+    assert figures_of(capsys)["idd_ma"] == pytest.approx(5.0)
+
+
+# ---- extract_match and count ------------------------------------------------------
+
+def test_extract_match_error(tmp_path, capsys):
+    write(tmp_path, "extracted", vd=tone(1.50e9))
+    write(tmp_path, "schematic", vd=tone(1.60e9))
+    figures.extract_match(tmp_path)
+    assert figures_of(capsys)["freq_error_pct"] == pytest.approx(6.25, rel=1e-4)
+
+
+def count_file(folder, value, done=1.2, f_div=400e6):
+    stop = 400e-9
+    length = int(stop / STEP)
+    bits = {f"c{bit}": np.full(length, 1.2 * ((value >> bit) & 1)) for bit in range(11)}
+    write(folder, "count", fdiv=square(f_div, stop), done=np.full(length, done),
+          vsup_level=np.full(length, 1.2), **bits)
+
+
+def test_count_known_window(tmp_path, capsys):
+    count_file(tmp_path, 128)
+    figures.count(tmp_path)
+    found = figures_of(capsys)
+    assert found["count_value"] == 128
+    assert found["count_error"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_count_reads_msb_first(tmp_path, capsys):
+    count_file(tmp_path, 16)
+    figures.count(tmp_path)
+    assert figures_of(capsys)["count_error"] == pytest.approx(112.0, abs=0.01)
+
+
+def test_count_unfinished_window_fails(tmp_path):
+    count_file(tmp_path, 128, done=0.0)
+    with pytest.raises(MeasureError):
+        figures.count(tmp_path)
+
+
+def test_cli_refuses_unknown_bench():
+    assert figures.main(["figures", "nonsense", "."]) == 2
+
+
+# ---- handover and phase noise -------------------------------------------------------
+
+def handover_points(folder, narrow_gain):
+    for code in figures.HANDOVER_CODES:
+        centre = 1.6e9 - code * 1e6
+        for lock in figures.HANDOVER_LOCKS:
+            write(folder, figures.code_label(code, lock), vd=tone(centre + 50e6 * (lock - 0.6)))
+        for vtune in figures.HANDOVER_CURVE:
+            write(folder, figures.code_label(code, vtune, "n"),
+                  vd=tone(centre + narrow_gain * (vtune - 0.6)))
+
+
+def test_handover_reach(tmp_path, capsys):
+    handover_points(tmp_path, 20e6)
+    figures.handover(tmp_path)
+    found = figures_of(capsys)
+    # the locks sit 10 MHz from the centre and the narrow curve reaches 12 MHz
+    assert found["reach_margin_mhz"] == pytest.approx(2.0, abs=0.01)
+    assert found["vn_c0_v080_v"] == pytest.approx(1.1, abs=1e-3)
+    assert found["vn_c0_v040_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_handover_out_of_reach_is_negative(tmp_path, capsys):
+    handover_points(tmp_path, -10e6)
+    figures.handover(tmp_path)
+    found = figures_of(capsys)
+    assert found["reach_margin_mhz"] == pytest.approx(-4.0, abs=0.01)
+    assert "vn_c0_v080_v" not in found
+
+
+def test_phase_noise_known_answer():
+    # 4kT/R for 440 ohm, a 5.066 pF tank at 1.58 GHz and 0.6 V peak
+    density = math.sqrt(4 * figures.BOLTZMANN * 300 / 440)
+    frequency = 1 / (2 * math.pi * math.sqrt(2e-9 * 5.066e-12))
+    charge = 5.066e-12 * 0.6
+    expected = 10 * math.log10(density ** 2 / (4 * charge ** 2 * (2 * math.pi * 1e6) ** 2))
+    assert figures.phase_noise_dbc(density, frequency, 0.6) == pytest.approx(expected, abs=0.01)
+    assert expected == pytest.approx(-135.9, abs=0.1)
+    # twice the swing is 6 dB better
+    assert figures.phase_noise_dbc(density, frequency, 1.2) == pytest.approx(expected - 6.02, abs=0.01)
+
+
+def test_phase_noise_refuses_zero_swing():
+    with pytest.raises(MeasureError):
+        figures.phase_noise_dbc(1e-11, 1.6e9, 0.0)

@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# test_sweeps.py : tuning records from synthetic sweep runs
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from meas import sweeps
+from meas.waveform import MeasureError
+
+STEP = 20e-12
+
+
+def write_point(folder, label, frequency):
+    time = np.arange(0, 50e-9, STEP)
+    value = 0.6 * np.sin(2 * math.pi * frequency * time + 0.1)
+    with open(folder / f"{label}.wrdata", "w") as handle:
+        handle.write("time vd\n")
+        for t, v in zip(time, value):
+            handle.write(f"{t:.6e} {v:.6e}\n")
+
+
+def frequency_of(code, vtune):
+    return 1.80e9 - 6e6 * code + 40e6 * vtune
+
+
+def tank_runs(root, skip=None):
+    for group in range(8):
+        run = root / f"tt_group_{group}.0"
+        run.mkdir()
+        for code in range(8 * group, 8 * group + 8):
+            for vtune in sweeps.TANK_VTUNES:
+                if (code, vtune) != skip:
+                    write_point(run, f"w_c{code}_v{round(vtune * 100):03d}", frequency_of(code, vtune))
+
+
+def test_tank_record(tmp_path):
+    tank_runs(tmp_path)
+    stem = tmp_path / "tank_tt"
+    sweeps.tank("tt", str(tmp_path), str(stem))
+    rows = [line.split(",") for line in stem.with_suffix(".csv").read_text().splitlines()[2:]]
+    assert len(rows) == 64
+    assert float(rows[63][1]) == pytest.approx(frequency_of(63, 0.0) / 1e9, abs=2e-5)
+    assert float(rows[0][3]) == pytest.approx(frequency_of(0, 1.2) / 1e9, abs=2e-5)
+    assert stem.with_suffix(".png").stat().st_size > 1000
+
+
+def test_tank_record_missing_point_fails(tmp_path):
+    tank_runs(tmp_path, skip=(17, 0.6))
+    with pytest.raises(MeasureError):
+        sweeps.tank("tt", str(tmp_path), str(tmp_path / "tank_tt"))
+
+
+def test_other_corner_finds_nothing(tmp_path):
+    tank_runs(tmp_path)
+    with pytest.raises(MeasureError):
+        sweeps.tank("ss_cold", str(tmp_path), str(tmp_path / "tank_ss"))
+
+
+def test_kvco_record(tmp_path):
+    for code in sweeps.KVCO_CODES:
+        run = tmp_path / f"tt_code_{code}.0"
+        run.mkdir()
+        for step in range(13):
+            write_point(run, f"n_c{code}_v{10 * step:03d}", 1.6e9 + 2e7 * step / 10)
+    stem = tmp_path / "kvco"
+    sweeps.kvco("tt", "narrow", str(tmp_path), str(stem))
+    rows = stem.with_suffix(".csv").read_text().splitlines()[2:]
+    assert len(rows) == 12
+    assert [float(x) for x in rows[0].split(",")[1:]] == pytest.approx([20.0, 20.0, 20.0], rel=1e-3)

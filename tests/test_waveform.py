@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+# test_waveform.py : known-answer tests of the waveform measures
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import waveform
+from meas.waveform import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine(frequency, amplitude=0.5, phase=0.3, stop=40e-9, step=2e-12):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time + phase)
+
+
+# ---- frequency --------------------------------------------------------------
+
+def test_frequency_of_known_sine():
+    time, value = sine(1.6e9)
+    assert waveform.frequency(time, value) == pytest.approx(1.6e9, rel=1e-5)
+
+
+def test_frequency_tells_a_factor_of_two():
+    time, value = sine(0.8e9, stop=80e-9)
+    assert waveform.frequency(time, value) == pytest.approx(0.8e9, rel=1e-5)
+
+
+def test_frequency_needs_enough_crossings():
+    time, value = sine(1.6e9, stop=10e-9)
+    with pytest.raises(MeasureError):
+        waveform.frequency(time, value)
+
+
+def test_flat_signal_has_no_frequency():
+    time = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        waveform.frequency(time, np.zeros_like(time))
+
+
+def test_rising_and_falling_edges_differ():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([-1.0, 1.0, 1.0, -1.0])
+    assert waveform.crossings(time, value, 0.0, "rise") == pytest.approx([0.5])
+    assert waveform.crossings(time, value, 0.0, "fall") == pytest.approx([2.5])
+
+
+# ---- swing ------------------------------------------------------------------
+
+def test_swing_of_known_sine():
+    time, value = sine(1.6e9, amplitude=0.4)
+    assert waveform.swing_pp(time, value) == pytest.approx(0.8, rel=2e-3)
+
+
+def test_swing_of_offset_sine_ignores_offset():
+    time, value = sine(1.6e9, amplitude=0.25)
+    assert waveform.swing_pp(time, value + 0.6) == pytest.approx(0.5, rel=2e-3)
+
+
+# ---- settling ---------------------------------------------------------------
+
+def test_settle_time_of_exponential_growth():
+    time = np.arange(0, 300e-9, 2e-12)
+    tau, enable = 10e-9, 20e-9
+    growth = np.where(time > enable, 1 - np.exp(-(time - enable) / tau), 0.0)
+    value = 0.5 * growth * np.sin(2 * math.pi * 1.6e9 * time)
+    expected = tau * math.log(10)
+    assert waveform.settle_time(time, value, enable) == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_settle_time_refuses_a_growing_end():
+    time = np.arange(0, 100e-9, 2e-12)
+    value = (time / 100e-9) * np.sin(2 * math.pi * 1.6e9 * time)
+    with pytest.raises(MeasureError):
+        waveform.settle_time(time, value, 0.0)
+
+
+# ---- worst ------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_picks_the_least_in_both_orders(order):
+    values = {"a": 1.0, "b": 2.0}
+    ordered = {name: values[name] for name in order}
+    assert waveform.worst(ordered, "min") == ("a", 1.0)
+    assert waveform.worst(ordered, "max") == ("b", 2.0)
+
+
+def test_worst_refuses_a_missing_value():
+    with pytest.raises(MeasureError):
+        waveform.worst({"a": 1.0, "b": float("nan")}, "min")
+
+
+# ---- files ------------------------------------------------------------------
+
+def test_read_round_trip(tmp_path):
+    path = tmp_path / "point.wrdata"
+    path.write_text("time v(tp,tn)\n0 0.1\n1e-12 0.2\n")
+    columns = waveform.read_wrdata(path)
+    assert columns["v(tp,tn)"] == pytest.approx([0.1, 0.2])
+
+
+@pytest.mark.parametrize("name", ["garbled.wrdata", "short_row.wrdata", "empty.wrdata", "missing.wrdata"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(CASES / name)

@@ -1,0 +1,45 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -10 120 -10 {}
+L 4 -120 220 120 220 {}
+L 4 -120 -10 -120 220 {}
+L 4 120 -10 120 220 {}
+B 5 -142.5 7.5 -137.5 12.5 {name=tp dir=inout}
+L 4 -140 10 -120 10 {}
+T {tp} -115 4 0 0 0.2 0.2 {}
+B 5 -142.5 27.5 -137.5 32.5 {name=tn dir=inout}
+L 4 -140 30 -120 30 {}
+T {tn} -115 24 0 0 0.2 0.2 {}
+B 5 -142.5 47.5 -137.5 52.5 {name=b5 dir=inout}
+L 4 -140 50 -120 50 {}
+T {b5} -115 44 0 0 0.2 0.2 {}
+B 5 -142.5 67.5 -137.5 72.5 {name=b4 dir=inout}
+L 4 -140 70 -120 70 {}
+T {b4} -115 64 0 0 0.2 0.2 {}
+B 5 -142.5 87.5 -137.5 92.5 {name=b3 dir=inout}
+L 4 -140 90 -120 90 {}
+T {b3} -115 84 0 0 0.2 0.2 {}
+B 5 -142.5 107.5 -137.5 112.5 {name=b2 dir=inout}
+L 4 -140 110 -120 110 {}
+T {b2} -115 104 0 0 0.2 0.2 {}
+B 5 -142.5 127.5 -137.5 132.5 {name=b1 dir=inout}
+L 4 -140 130 -120 130 {}
+T {b1} -115 124 0 0 0.2 0.2 {}
+B 5 -142.5 147.5 -137.5 152.5 {name=b0 dir=inout}
+L 4 -140 150 -120 150 {}
+T {b0} -115 144 0 0 0.2 0.2 {}
+B 5 -142.5 167.5 -137.5 172.5 {name=vdd dir=inout}
+L 4 -140 170 -120 170 {}
+T {vdd} -115 164 0 0 0.2 0.2 {}
+B 5 -142.5 187.5 -137.5 192.5 {name=vss dir=inout}
+L 4 -140 190 -120 190 {}
+T {vss} -115 184 0 0 0.2 0.2 {}
+T {@symname} -60 225 0 0 0.25 0.25 {}
+T {@name} -60 -30 0 0 0.25 0.25 {}

@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+T {@symname} -55 65 0 0 0.2 0.2 {}
+T {@name} -55 -85 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=dp dir=in}
+L 4 -80 -40 -60 -40 {}
+T {dp} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=dn dir=in}
+L 4 -80 -20 -60 -20 {}
+T {dn} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=cp dir=in}
+L 4 -80 0 -60 0 {}
+T {cp} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=cn dir=in}
+L 4 -80 20 -60 20 {}
+T {cn} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vbn dir=in}
+L 4 -80 40 -60 40 {}
+T {vbn} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=qp dir=out}
+L 4 60 -40 80 -40 {}
+T {qp} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=qn dir=out}
+L 4 60 -20 80 -20 {}
+T {qn} 55 -26 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
+L 4 60 0 80 0 {}
+T {vdd} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
+L 4 60 20 80 20 {}
+T {vss} 55 14 0 1 0.2 0.2 {}

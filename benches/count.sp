@@ -5,7 +5,7 @@
 .include benches/common/macro.spice
 .include benches/common/controls.spice
 .option num_threads=1 method=gear reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+.include benches/common/kick.spice
 
 * reference clock, 50 MHz with 100 ps edges
 vclk  clk_ref 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)

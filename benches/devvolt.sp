@@ -6,17 +6,21 @@
 .include benches/common/controls.spice
 .include benches/common/code.spice
 .option num_threads=1 method=trap reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+.include benches/common/kick.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* the expanded netlist names every device and its nodes
 listing e > devices.txt
 
+* Each point starts from reset, which clears the last run's state and every
+* alter and save, so the operating point is found afresh from the deck. After
+* a transient, ngspice's next operating point could start from its last state
+* and settle on a solution with volts across the coil.
 foreach code 0 63
+  reset
   let k = 0
   foreach name vb0 vb1 vb2 vb3 vb4 vb5
     let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))

@@ -25,6 +25,7 @@ vmp  inp pinp 0
 vmn  inn pinn 0
 
 xdut pinp pinn fdiv vdd vss ibias en nowtune_div4
+.ic v(xdut.s1p)=1.2 v(xdut.s1n)=0.8
 
 * band-select counter input
 cfdiv fdiv 0 10f

@@ -10,7 +10,8 @@
 .include benches/common/code.spice
 .include build/spice/nowtune_ref.spice
 .option num_threads=1 method=trap reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3 v(xref.tp)=0.9 v(xref.tn)=0.3
+.include benches/common/kick.spice
+ikick_ref xref.tn xref.tp dc 0 pulse(0 50m 0 20p 20p 60p 1)
 
 xref vdd 0 ibias_ref en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p_ref lo_n_ref fdiv_ref nowtune_ref
 ibias_ref bsup ibias_ref 50u

@@ -6,25 +6,30 @@
 .include benches/common/controls.spice
 .include benches/common/code.spice
 .option num_threads=1 method=trap reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+.include benches/common/kick.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tp xdut.tn
 
+* Each point starts from reset, which clears the last run's state and every
+* alter and save, so the operating point is found afresh from the deck. After
+* a transient, ngspice's next operating point could start from its last state
+* and settle on a solution with volts across the coil.
 foreach code 0 63
-  let k = 0
-  foreach name vb0 vb1 vb2 vb3 vb4 vb5
-    let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-    alter $name dc = $&level
-    let k = k + 1
-  end
 
   * wide-mode locks at the edges of the search's aim
-  alter vmode dc = $&vsup
   foreach vt 040 080
+    reset
+    save xdut.tp xdut.tn
+    let k = 0
+    foreach name vb0 vb1 vb2 vb3 vb4 vb5
+      let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
+      alter $name dc = $&level
+      let k = k + 1
+    end
+    alter vmode dc = $&vsup
     let level = $vt / 100
     alter vtune dc = $&level
     tran 10p 50n
@@ -33,8 +38,16 @@ foreach code 0 63
   end
 
   * narrow-mode curve over the whole Vtune range
-  alter vmode dc = 0
   foreach vt 000 030 060 090 120
+    reset
+    save xdut.tp xdut.tn
+    let k = 0
+    foreach name vb0 vb1 vb2 vb3 vb4 vb5
+      let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
+      alter $name dc = $&level
+      let k = k + 1
+    end
+    alter vmode dc = 0
     let level = $vt / 100
     alter vtune dc = $&level
     tran 10p 50n

@@ -9,7 +9,7 @@
 .include benches/common/controls.spice
 .include benches/common/code.spice
 .option num_threads=1 method=trap reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+.include benches/common/kick.spice
 
 * probe source for input-referred noise; it carries no current in transient
 iprobe xdut.tp xdut.tn dc 0 ac 1
@@ -26,6 +26,10 @@ tran 10p 50n
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata swing.wrdata vd
 
+* The transient's save list would leave .noise with nothing to write, so the
+* circuit is reset and the code set again.
+reset
+alter vb5 dc = $&vsup
 noise v(xdut.tp, xdut.tn) iprobe lin 41 1.3g 1.9g
 setplot noise1
 let density = inoise_spectrum

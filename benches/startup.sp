@@ -23,22 +23,33 @@ alter ven0 dc = 0
 alter ven1 dc = 0
 noise v(xdut.tp, xdut.tn) inoise lin 1 1.6g 1.6g
 setplot noise1
-let density = inoise_spectrum[0]
+* one point gives a scalar, which ngspice refuses to index
+let density = mean(inoise_spectrum)
 let sigma = density * sqrt(1 / (2 * 10p))
-echo "noise_density_pa_rthz = $&density"
+let density_pa = density * 1e12
+echo "noise_density_pa_rthz = $&density_pa"
+set sigma_value = "$&sigma"
 setplot const
-alterparam noise_sigma = $&sigma
-reset
-save xdut.tp xdut.tn
+alterparam noise_sigma = $sigma_value
 
-foreach enable e01 e11
-  alter @ven0[pulse] = [ 0 $&vsup 5n 100p 100p 1 2 ]
-  if $enable eq e11
-    alter @ven1[pulse] = [ 0 $&vsup 5n 100p 100p 1 2 ]
+* Each case starts from reset, which applies the disturbance's size and clears
+* the last run's state and every alter and save. The loop runs on the number
+* of tail legs: ngspice reads a bare word in an if as a vector name.
+foreach legs 1 2
+  if $legs = 2
+    set enable = e11
   else
-    alter @ven1[pulse] = [ 0 0 5n 100p 100p 1 2 ]
+    set enable = e01
   end
   foreach code 0 63
+    reset
+    save xdut.tp xdut.tn
+    alter @ven0[pulse] = [ 0 $&vsup 5n 100p 100p 1 2 ]
+    if $legs = 2
+      alter @ven1[pulse] = [ 0 $&vsup 5n 100p 100p 1 2 ]
+    else
+      alter @ven1[pulse] = [ 0 0 5n 100p 100p 1 2 ]
+    end
     let k = 0
     foreach name vb0 vb1 vb2 vb3 vb4 vb5
       let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))

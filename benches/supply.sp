@@ -6,7 +6,7 @@
 .include benches/common/controls.spice
 .include benches/common/code.spice
 .option num_threads=1 method=trap reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+.include benches/common/kick.spice
 
 .control
 set num_threads=1

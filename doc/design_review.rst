@@ -62,7 +62,9 @@ repository that covers it. No limit of the specification was eased.
      - blocks prescaler and count
      - The prescaler AC-couples its input and biases its clock pair from its
        own reference.
-     - ``benches/div4.sp`` prints the first latch's tail margin over VDSAT
+     - ``prescaler`` bench prints ``tail_margin_mv``, the first latch's tail
+       VDS over VDSAT in the whole macro; ``benches/div4.sp`` prints it for
+       the block alone
    * - DR6
      - At ss_cold, code 63 and the low enable level, the loop gain is low and
        start-up from a thermal-noise-sized disturbance can exceed 200 ns.
@@ -100,8 +102,9 @@ was done. Cases that depend on parts not built yet stand in the pending list.
      - breaks the hand-over
      - The formula is corrected here. The narrow segment's reach is measured
        on transistors against wide-mode locks at 0.4 and 0.8 V.
-     - ``handover`` bench (own row ``handover_reach``); the same check at every
-       code on the model is pending
+     - ``handover`` bench (own row ``handover_reach``), not met on the
+       schematic (-9.2 MHz at ss_cold, -7.9 MHz at ff_hot) and pending; the
+       same check at every code on the model is pending
    * - R2
      - Band select has no wait after start, so a search started together
        with enable counts a window while the oscillator is still starting.

@@ -18,7 +18,8 @@ from meas.waveform import MeasureError, emit
 
 SETTLED_NS = 10.0          # frequency benches start near the settled swing
 WINDOW_NS = 16 * 20.0      # short counting window, 16 reference cycles
-COUNT_FROM_NS = 150.0      # the code is settled and the window not yet open
+COUNT_FROM_NS = 150.0
+RATIO_FROM_NS = 40.0       # the divider's AC-coupled input has settled its delay      # the code is settled and the window not yet open
 
 
 # ============================================================================
@@ -161,7 +162,7 @@ PRESCALER_POINTS = [(enable, code, vtune) for enable in ("e11", "e01")
 
 
 def prescaler(folder):
-    swings, ratios = {}, {}
+    swings, ratios, margins = {}, {}, {}
     for enable, code, vtune in PRESCALER_POINTS:
         label = f"{enable}_{code_label(code, vtune)}"
         columns = load(folder, label)
@@ -170,16 +171,18 @@ def prescaler(folder):
         lo = waveform.column(columns, "vlo")
         fdiv = waveform.column(columns, "fdiv")
         swings[label] = waveform.swing_pp(time, lo, start=start)
-        f_in = waveform.frequency(time, lo, start=start)
-        f_out = waveform.frequency(time, fdiv, start=start, level=0.5 * (fdiv.max() + fdiv.min()),
-                                   min_crossings=20)
-        ratios[label] = f_in / f_out
+        ratios[label] = waveform.cycle_ratio(time, lo, fdiv, start=RATIO_FROM_NS * 1e-9,
+                                             slow_level=0.5 * (fdiv.max() + fdiv.min()))
+        settled = time >= start
+        margins[label] = (waveform.column(columns, "tail")[settled].mean()
+                          - waveform.column(columns, "vdsat")[settled].mean())
     for label in swings:
         emit(f"swing_{label}_mvpp", swings[label] * 1e3)
         emit(f"ratio_{label}", ratios[label])
     emit("swing_mvpp", waveform.worst(swings, "min")[1] * 1e3)
     error = {label: abs(value - 4.0) for label, value in ratios.items()}
     emit("div_ratio", ratios[waveform.worst(error, "max")[0]])
+    emit("tail_margin_mv", waveform.worst(margins, "min")[1] * 1e3)
 
 
 # ============================================================================

@@ -89,6 +89,27 @@ def frequency(time, value, start=0.0, stop=None, level=0.0, min_crossings=50):
     return 1.0 / period
 
 
+def cycle_ratio(time, fast, slow, start=0.0, fast_level=0.0, slow_level=0.0, min_edges=10):
+    """Cycles of `fast` per cycle of `slow`, counted between slow's first and last
+    rising edges after `start`.
+
+    The fast signal's cycle count is interpolated at each slow edge, so the
+    ratio is exact for a divider whose delay has settled, and a drifting delay
+    inside the span shows as an error rather than being averaged away by two
+    separate frequency fits.
+    """
+    keep = time >= start
+    fast_edges = crossings(time[keep], fast[keep], fast_level, "rise")
+    slow_edges = crossings(time[keep], slow[keep], slow_level, "rise")
+    if len(fast_edges) < 2:
+        raise MeasureError(f"{len(fast_edges)} fast edges, need 2")
+    slow_edges = slow_edges[(slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])]
+    if len(slow_edges) < min_edges:
+        raise MeasureError(f"{len(slow_edges)} slow edges within the fast signal, need {min_edges}")
+    count = np.interp(slow_edges, fast_edges, np.arange(len(fast_edges)))
+    return float((count[-1] - count[0]) / (len(slow_edges) - 1))
+
+
 def swing_pp(time, value, start=0.0, stop=None):
     """Peak-to-peak swing over the window, as the mean of per-cycle extremes."""
     keep = time >= start

@@ -118,12 +118,20 @@ def square(frequency, stop=80e-9, high=1.2):
     return high * (tone(frequency, 1.0, stop) > 0)
 
 
+def level(value, stop=80e-9):
+    return np.full(len(np.arange(0, stop, STEP)), value)
+
+
+def write_prescaler(folder, label, vlo, fdiv, tail=0.30, vdsat=0.10):
+    write(folder, label, vlo=vlo, fdiv=fdiv, tail=level(tail), vdsat=level(vdsat))
+
+
 @pytest.mark.parametrize("divide,expected", [(4, 4.0), (2, 2.0)])
 def test_prescaler_ratio_and_swing(tmp_path, capsys, divide, expected):
     for enable, code, vtune in figures.PRESCALER_POINTS:
         amplitude = 0.2 if (enable, code, vtune) == ("e01", 63, 0.0) else 0.3
         label = f"{enable}_{figures.code_label(code, vtune)}"
-        write(tmp_path, label, vlo=tone(1.6e9, amplitude, 80e-9), fdiv=square(1.6e9 / divide))
+        write_prescaler(tmp_path, label, tone(1.6e9, amplitude, 80e-9), square(1.6e9 / divide))
     figures.prescaler(tmp_path)
     found = figures_of(capsys)
     assert found["div_ratio"] == pytest.approx(expected, rel=1e-4)
@@ -134,9 +142,28 @@ def test_prescaler_worst_ratio_in_both_orders(tmp_path, capsys):
     for index, (enable, code, vtune) in enumerate(figures.PRESCALER_POINTS):
         divide = 2 if index in (0, len(figures.PRESCALER_POINTS) - 1) else 4
         label = f"{enable}_{figures.code_label(code, vtune)}"
-        write(tmp_path, label, vlo=tone(1.6e9, 0.3, 80e-9), fdiv=square(1.6e9 / divide))
+        write_prescaler(tmp_path, label, tone(1.6e9, 0.3, 80e-9), square(1.6e9 / divide))
     figures.prescaler(tmp_path)
     assert figures_of(capsys)["div_ratio"] == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("low_index", [0, -1])
+def test_prescaler_tail_margin_least_in_both_orders(tmp_path, capsys, low_index):
+    points = figures.PRESCALER_POINTS
+    for index, (enable, code, vtune) in enumerate(points):
+        tail = 0.15 if index == range(len(points))[low_index] else 0.30
+        label = f"{enable}_{figures.code_label(code, vtune)}"
+        write_prescaler(tmp_path, label, tone(1.6e9, 0.3, 80e-9), square(0.4e9), tail=tail)
+    figures.prescaler(tmp_path)
+    assert figures_of(capsys)["tail_margin_mv"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_prescaler_missing_tail_column_fails(tmp_path):
+    for enable, code, vtune in figures.PRESCALER_POINTS:
+        label = f"{enable}_{figures.code_label(code, vtune)}"
+        write(tmp_path, label, vlo=tone(1.6e9, 0.3, 80e-9), fdiv=square(0.4e9))
+    with pytest.raises(MeasureError):
+        figures.prescaler(tmp_path)
 
 
 # ---- start-up and supply --------------------------------------------------------

@@ -107,3 +107,33 @@ def test_read_round_trip(tmp_path):
 def test_bad_files_fail(name):
     with pytest.raises(MeasureError):
         waveform.read_wrdata(CASES / name)
+
+
+# ---- cycle ratio ------------------------------------------------------------
+
+@pytest.mark.parametrize("divide", [4, 2, 5])
+def test_cycle_ratio_of_known_divider(divide):
+    time, fast = sine(1.6e9, stop=80e-9)
+    _, slow = sine(1.6e9 / divide, phase=1.1, stop=80e-9)
+    assert waveform.cycle_ratio(time, fast, slow) == pytest.approx(divide, rel=1e-4)
+
+
+def test_cycle_ratio_is_not_its_inverse():
+    time, fast = sine(1.6e9, stop=80e-9)
+    _, slow = sine(0.4e9, stop=80e-9)
+    assert waveform.cycle_ratio(time, slow, fast, min_edges=2) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_cycle_ratio_sees_a_drifting_delay():
+    # the slow edges slip 0.5 ns against the fast signal over the span
+    time, fast = sine(1.6e9, stop=80e-9)
+    slip = 0.5e-9 * time / time[-1]
+    slow = np.sin(2 * math.pi * 0.4e9 * (time - slip))
+    assert waveform.cycle_ratio(time, fast, slow) > 4.02
+
+
+def test_cycle_ratio_needs_enough_slow_edges():
+    time, fast = sine(1.6e9, stop=80e-9)
+    _, slow = sine(0.4e9, stop=80e-9)
+    with pytest.raises(MeasureError):
+        waveform.cycle_ratio(time, fast, slow, start=60e-9)

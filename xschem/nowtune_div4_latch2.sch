@@ -30,7 +30,7 @@ C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=qp}
 T {4.6 kohm, 460 mV swing at 100 uA} 80 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2
 w=1e-6
-l=17.95e-6
+l=17.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -38,7 +38,6 @@ b=0
 m=1}
 C {lab_pin.sym} 200 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -270 0 1 {name=l4 lab=qn}
-T {2% long, so a noiseless run leaves the metastable point} 280 -330 0 0 0.2 0.2 {}
 T {track pair} 0 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MD1
 l=0.18u

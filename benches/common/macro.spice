@@ -22,3 +22,8 @@ clo_n lo_n 0 100f
 
 * counter input, a kit inverter as the first gate of the logic
 xcounter_in fdiv fdiv_b vdd 0 sg13g2_inv_1
+
+* divider start state
+* A noiseless run of a symmetric divider can sit at its metastable point, so
+* the first stage starts from one side. Mismatch samples do not need this.
+.ic v(xdut.xdiv.s1p)=1.2 v(xdut.xdiv.s1n)=0.8

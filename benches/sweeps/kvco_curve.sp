@@ -6,7 +6,7 @@
 .include benches/common/controls.spice
 .include benches/common/code.spice
 .option num_threads=1 method=trap reltol=1e-4
-.ic v(xdut.tp)=0.9 v(xdut.tn)=0.3
+.include benches/common/kick.spice
 
 .param code = 32 wide = 1
 .csparam bank_code = {code}
@@ -16,23 +16,27 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tp xdut.tn
 
 let mode_level = vsup * wide_mode
-alter vmode dc = $&mode_level
 set code = "$&bank_code"
 if wide_mode > 0.5
   set mode = w
 else
   set mode = n
 end
-let k = 0
-foreach name vb0 vb1 vb2 vb3 vb4 vb5
-  let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-  alter $name dc = $&level
-  let k = k + 1
-end
+
+* Each point starts from reset, which clears the last run's state and every
+* alter and save, so the operating point is found afresh from the deck.
 foreach vt 000 010 020 030 040 050 060 070 080 090 100 110 120
+  reset
+  save xdut.tp xdut.tn
+  alter vmode dc = $&mode_level
+  let k = 0
+  foreach name vb0 vb1 vb2 vb3 vb4 vb5
+    let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
+    alter $name dc = $&level
+    let k = k + 1
+  end
   let level = $vt / 100
   alter vtune dc = $&level
   tran 10p 50n

@@ -18,8 +18,8 @@ from meas.waveform import MeasureError, emit
 
 SETTLED_NS = 10.0          # frequency benches start near the settled swing
 WINDOW_NS = 16 * 20.0      # short counting window, 16 reference cycles
-COUNT_FROM_NS = 150.0
-RATIO_FROM_NS = 40.0       # the divider's AC-coupled input has settled its delay      # the code is settled and the window not yet open
+COUNT_FROM_NS = 150.0      # the code is settled and the window not yet open
+RATIO_FROM_NS = 40.0       # the divider's AC-coupled input has settled its delay
 
 
 # ============================================================================

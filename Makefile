@@ -43,9 +43,14 @@ $(BUILD)/cosim/nowtune_bandsel.vvp: rtl/nowtune_bandsel.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
+$(BUILD)/cosim/count_probe.vvp: benches/count_probe.sv rtl/nowtune_bandsel.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s count_probe -o $@ $^
+
 # ---- everything from source ------------------------------------------------
 .PHONY: all test signoff check clean
-all: netlist $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp
+all: netlist $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \
+    $(BUILD)/cosim/count_probe.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -67,7 +72,7 @@ MODE    ?= wide
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
-.PHONY: tank kvco
+.PHONY: tank kvco length
 tank: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
@@ -81,10 +86,17 @@ kvco: all
 	@case "$(MODE)" in wide|narrow) ;; \
 	  *) echo "unknown MODE=$(MODE); use wide or narrow"; exit 2;; esac
 	signoff sim sweeps/sweeps.toml kvco_curve --corner $(CORNER) --at code=0,32,63 \
-	  --at wide=$(if $(filter wide,$(MODE)),1,0)
+	  --at wide_flag=$(if $(filter wide,$(MODE)),1,0)
 	@mkdir -p $(RECORDS)
 	$(PYTHON) -m meas.sweeps kvco $(CORNER) $(MODE) $(SWEEPS).kvco_curve/spec/kvco_curve \
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/signoff
+
+# CI's 30 ns frequency points against 200 ns ones at the band ends
+length: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	signoff sim sweeps/sweeps.toml point_length --corner $(CORNER)
+	$(PYTHON) -m meas.sweeps length $(SWEEPS).point_length/spec/point_length/$(CORNER)

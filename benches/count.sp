@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include benches/common/macro.spice
 .include benches/common/controls.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=trap reltol=1e-4
 .include benches/common/kick.spice
 
 * reference clock, 50 MHz with 100 ps edges
@@ -16,18 +16,21 @@ vlow  low     0 0
 
 * logic in Icarus
 * The bridges switch in 10 ps, so they add no delay of their own to the
-* window edges. Vector order is most significant bit first.
-.model to_logic   adc_bridge(in_low = {0.4 * vdd} in_high = {0.6 * vdd} rise_delay = 10p fall_delay = 10p)
+* window edges. Their thresholds are equal: between two thresholds the bridge
+* gives x, and Icarus then sees two rising edges for each clock edge. Vector
+* order is most significant bit first.
+.model to_logic   adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 10p fall_delay = 10p)
 .model to_analog  dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50p t_fall = 50p)
-.model bandsel    d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/cosim/nowtune_bandsel.vvp"]
+.model bandsel    d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/cosim/count_probe.vvp"]
 
 aconvert_in [clk_ref rst_n low measure high low low low low low low low low low low low fdiv]
 +           [d_clk d_rst d_start d_measure d_short t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d_fdiv] to_logic
 alogic [d_clk d_rst d_start d_measure d_short t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d_fdiv]
 +      [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
-+       d_busy d_done d_hold] bandsel
-aconvert_out [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done]
-+            [b5_s b4_s b3_s b2_s b1_s b0_s c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] to_analog
++       d_busy d_done d_hold d_window] bandsel
+aconvert_out [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done
++             d_window]
++            [b5_s b4_s b3_s b2_s b1_s b0_s c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done window] to_analog
 
 * band outputs to the macro through 1 kohm
 rb0 b0_s b0 1k
@@ -41,9 +44,9 @@ rb5 b5_s b5 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save fdiv done c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-tran 5p 620n
+save fdiv clk_ref window done c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+tran 10p 620n
 let vsup_level = v(done) * 0 + vsup
-wrdata count.wrdata fdiv done vsup_level c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+wrdata count.wrdata fdiv clk_ref window done vsup_level c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 .endc
 .end

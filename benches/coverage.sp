@@ -1,4 +1,4 @@
-* nowtune coverage: codes 0 and 63 at the ends and middle of Vtune
+* nowtune coverage: lowest and highest frequency of the union of all codes
 * ---------------------------------------------------------------------------
 * coverage.sp : band edges of the union of all codes
 * ---------------------------------------------------------------------------
@@ -13,26 +13,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each point starts from reset, which clears the last run's state and every
-* alter and save, so the operating point is found afresh from the deck. After
-* a transient, ngspice's next operating point could start from its last state
-* and settle on a solution with volts across the coil.
-foreach code 0 63
-  foreach vt 000 060 120
-    reset
-    save xdut.tp xdut.tn
-    let k = 0
-    foreach name vb0 vb1 vb2 vb3 vb4 vb5
-      let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-      alter $name dc = $&level
-      let k = k + 1
-    end
-    let level = $vt / 100
-    alter vtune dc = $&level
-    tran 10p 50n
-    let vd = v(xdut.tp) - v(xdut.tn)
-    wrdata w_c{$code}_v{$vt}.wrdata vd
-  end
-end
+* band edges
+* f(Vtune) keeps one slope sign at every code and corner (row slope_sign of
+* the kvco bench), so the band ends are code 63 at 0 V and code 0 at 1.2 V.
+alterparam bank_code = 63
+alterparam tune_v = 0.00
+reset
+save xdut.tp xdut.tn
+tran 10p 30n
+let vd = v(xdut.tp) - v(xdut.tn)
+wrdata w_c63_v0.00.wrdata vd
+
+alterparam bank_code = 0
+alterparam tune_v = 1.20
+reset
+save xdut.tp xdut.tn
+tran 10p 30n
+let vd = v(xdut.tp) - v(xdut.tn)
+wrdata w_c0_v1.20.wrdata vd
 .endc
 .end

@@ -15,18 +15,9 @@ set wr_vecnames
 
 listing e > devices.txt
 
-* Each point starts from reset, which clears the last run's state and every
-* alter and save, so the operating point is found afresh from the deck. After
-* a transient, ngspice's next operating point could start from its last state
-* and settle on a solution with volts across the coil.
 foreach code 0 63
+  alterparam bank_code = $code
   reset
-  let k = 0
-  foreach name vb0 vb1 vb2 vb3 vb4 vb5
-    let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-    alter $name dc = $&level
-    let k = k + 1
-  end
   tran 10p 30n
   wrdata c{$code}.wrdata all
 end

@@ -17,17 +17,18 @@ xref vdd 0 ibias_ref en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p_ref lo_n_ref fdiv
 ibias_ref bsup ibias_ref 50u
 clo_p_ref lo_p_ref 0 100f
 clo_n_ref lo_n_ref 0 100f
-xcounter_ref fdiv_ref fdiv_b_ref vdd 0 sg13g2_inv_1
+xcounter_ref fdiv_b_ref fdiv_ref vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tp xdut.tn xref.tp xref.tn
 
 * code 32, wide mode, Vtune 0.6 V
-alter vb5 dc = $&vsup
-tran 10p 50n
+alterparam bank_code = 32
+reset
+save xdut.tp xdut.tn xref.tp xref.tn
+tran 10p 30n
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata extracted.wrdata vd
 let vd = v(xref.tp) - v(xref.tn)

@@ -13,44 +13,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each point starts from reset, which clears the last run's state and every
-* alter and save, so the operating point is found afresh from the deck. After
-* a transient, ngspice's next operating point could start from its last state
-* and settle on a solution with volts across the coil.
 foreach code 0 63
+  alterparam bank_code = $code
 
   * wide-mode locks at the edges of the search's aim
-  foreach vt 040 080
+  alterparam wide = 1
+  foreach vt 0.40 0.80
+    alterparam tune_v = $vt
     reset
     save xdut.tp xdut.tn
-    let k = 0
-    foreach name vb0 vb1 vb2 vb3 vb4 vb5
-      let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-      alter $name dc = $&level
-      let k = k + 1
-    end
-    alter vmode dc = $&vsup
-    let level = $vt / 100
-    alter vtune dc = $&level
-    tran 10p 50n
+    tran 10p 30n
     let vd = v(xdut.tp) - v(xdut.tn)
     wrdata w_c{$code}_v{$vt}.wrdata vd
   end
 
   * narrow-mode curve over the whole Vtune range
-  foreach vt 000 030 060 090 120
+  alterparam wide = 0
+  foreach vt 0.00 0.30 0.60 0.90 1.20
+    alterparam tune_v = $vt
     reset
     save xdut.tp xdut.tn
-    let k = 0
-    foreach name vb0 vb1 vb2 vb3 vb4 vb5
-      let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-      alter $name dc = $&level
-      let k = k + 1
-    end
-    alter vmode dc = 0
-    let level = $vt / 100
-    alter vtune dc = $&level
-    tran 10p 50n
+    tran 10p 30n
     let vd = v(xdut.tp) - v(xdut.tn)
     wrdata n_c{$code}_v{$vt}.wrdata vd
   end

@@ -13,48 +13,37 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each point starts from reset, which clears the last run's state and every
-* alter and save, so the operating point is found afresh from the deck. After
-* a transient, ngspice's next operating point could start from its last state
-* and settle on a solution with volts across the coil.
-
-* mode w is wide (mode pin high), n is narrow. The loop runs on a number:
-* ngspice reads a bare word in an if as a vector name. 0.55 and 0.65 V give the
-* gain at code 32 in both modes; the rest are the wide-mode curve at every code.
+* gain at code 32, both modes
+* ngspice reads a bare word in an if as a vector name, so the loop runs on
+* the wide flag and sets the file label from it.
+alterparam bank_code = 32
 foreach wide 1 0
-  if $wide = 0
-    set mode = n
-  else
+  alterparam wide = $wide
+  set mode = n
+  if $wide = 1
     set mode = w
   end
-  foreach code 32 0 63
-    foreach vt 055 065 000 040 060 080 120
-      let middle = ($vt = 55) | ($vt = 65)
-      let keep = 1
-      if $code ne 32
-        let keep = not middle
-      end
-      if $wide = 0
-        let keep = keep & middle
-      end
-      if keep
-        reset
-        save xdut.tp xdut.tn
-        let level = vsup * $wide
-        alter vmode dc = $&level
-        let k = 0
-        foreach name vb0 vb1 vb2 vb3 vb4 vb5
-          let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-          alter $name dc = $&level
-          let k = k + 1
-        end
-        let level = $vt / 100
-        alter vtune dc = $&level
-        tran 10p 50n
-        let vd = v(xdut.tp) - v(xdut.tn)
-        wrdata {$mode}_c{$code}_v{$vt}.wrdata vd
-      end
-    end
+  foreach vt 0.55 0.65
+    alterparam tune_v = $vt
+    reset
+    save xdut.tp xdut.tn
+    tran 10p 30n
+    let vd = v(xdut.tp) - v(xdut.tn)
+    wrdata {$mode}_c32_v{$vt}.wrdata vd
+  end
+end
+
+* wide-mode curve at three codes
+alterparam wide = 1
+foreach code 0 32 63
+  alterparam bank_code = $code
+  foreach vt 0.00 0.40 0.60 0.80 1.20
+    alterparam tune_v = $vt
+    reset
+    save xdut.tp xdut.tn
+    tran 10p 30n
+    let vd = v(xdut.tp) - v(xdut.tn)
+    wrdata w_c{$code}_v{$vt}.wrdata vd
   end
 end
 .endc

@@ -13,23 +13,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each point starts from reset, which clears the last run's state and every
-* alter and save, so the operating point is found afresh from the deck. After
-* a transient, ngspice's next operating point could start from its last state
-* and settle on a solution with volts across the coil.
+* span ends of each code
 foreach code 15 16 31 32 47 48
-  foreach vt 000 120
+  alterparam bank_code = $code
+  foreach vt 0.00 1.20
+    alterparam tune_v = $vt
     reset
     save xdut.tp xdut.tn
-    let k = 0
-    foreach name vb0 vb1 vb2 vb3 vb4 vb5
-      let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-      alter $name dc = $&level
-      let k = k + 1
-    end
-    let level = $vt / 100
-    alter vtune dc = $&level
-    tran 10p 50n
+    tran 10p 30n
     let vd = v(xdut.tp) - v(xdut.tn)
     wrdata w_c{$code}_v{$vt}.wrdata vd
   end

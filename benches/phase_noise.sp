@@ -18,18 +18,18 @@ iprobe xdut.tp xdut.tn dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tp xdut.tn
 
 * code 32, wide mode, Vtune 0.6 V
-alter vb5 dc = $&vsup
-tran 10p 50n
+alterparam bank_code = 32
+reset
+save xdut.tp xdut.tn
+tran 10p 30n
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata swing.wrdata vd
 
 * The transient's save list would leave .noise with nothing to write, so the
-* circuit is reset and the code set again.
+* circuit is reset first. The code stays set.
 reset
-alter vb5 dc = $&vsup
 noise v(xdut.tp, xdut.tn) iprobe lin 41 1.3g 1.9g
 setplot noise1
 let density = inoise_spectrum

@@ -12,11 +12,12 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd#branch
 
 * code 32, Vtune mid scale, en = 11
-alter vb5 dc = $&vsup
-tran 10p 100n
+alterparam bank_code = 32
+reset
+save vdd#branch
+tran 10p 60n
 let idd = vdd#branch
 wrdata supply.wrdata idd
 .endc

@@ -30,8 +30,8 @@ repository that covers it. No limit of the specification was eased.
      - blocks band select
      - Varactor gates AC-coupled through cap_cmim and biased apart from the
        tank, with the branch chosen on the C-V bench.
-     - ``benches/cv.sp`` at tt, ss_cold and ff_hot; ``kvco`` prints
-       ``slope_sign_changes`` at codes 0, 32 and 63
+     - ``benches/cv.sp`` at tt, ss_cold and ff_hot; own row ``slope_sign``
+       (``kvco`` bench, no sign change at codes 0, 32 and 63, every corner)
    * - DR2
      - Two windows each one count off and a target rounded by half a count
        move the nearest-code decision by 1.5 counts, so a target 3.25 MHz
@@ -71,14 +71,17 @@ repository that covers it. No limit of the specification was eased.
      - risks start-up
      - gm sized at code 63, ss_cold and the low enable level; the row takes
        the worst of four cases.
-     - ``startup`` bench, en 00 to 01 and 00 to 11 at codes 0 and 63
+     - ``startup`` row at ss_cold, four parallel runs: en 00 to 01 and 00 to
+       11 at codes 0 and 63
    * - DR7
      - The locked rows imply about 430 transient points, which can overrun the
        CI time.
      - risks CI time
      - Benches start near the settled swing, run all points in one session
-       and save only what they measure.
-     - README table of CI time per bench, measured
+       and save only what they measure. Frequency points last 30 ns with both
+       crossing edges fitted, and only the points a row needs are run.
+     - README table of CI time per bench, from the logs of a whole run;
+       ``make length`` compares a 30 ns point with a 200 ns one
 
 2 Second Review
 ===============
@@ -129,3 +132,136 @@ was done. Cases that depend on parts not built yet stand in the pending list.
      - The prescaler bench runs both enable levels and reports the least swing
        and the worst ratio.
      - ``prescaler`` bench, points ``e11`` and ``e01``
+
+3 Review of the First Cut
+=========================
+
+The landed first cut was read as a whole circuit and run once whole. The
+findings and what was done with each are listed below. Findings still open
+stand in the pending list under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - FC1
+     - The count bench's bridge had split thresholds, so Icarus saw x and
+       clocked twice per edge. The 16-cycle window was 8 cycles.
+     - voids count
+     - Equal thresholds on every bridge into the logic.
+     - own row ``count_window`` (exactly 16 reference cycles, every corner)
+   * - FC2
+     - A 10 ps disturbance made the start-up deck overrun the run limit.
+     - no start-up value
+     - 100 ps disturbance with sigma scaled; four cases as parallel runs.
+     - ``startup`` row at ss_cold
+   * - FC3
+     - The bank's off lines settle in 1 to 2.4 us after a step that clears
+       bit 5, while the next window opens 80 ns later.
+     - risks band select
+     - Open.
+     - pending ``bank_line_settling``
+   * - FC4
+     - The counter-input inverter was wired with its pins swapped.
+     - wrong bench load
+     - Pins in the kit's order.
+     - ``prescaler`` prints ``fdiv_high_v`` and ``fdiv_low_v``
+   * - FC5
+     - start is a level, so a start held through done restarts the search.
+     - breaks band select
+     - Open.
+     - pending ``start_edge``
+   * - FC6
+     - The device-voltage bench holds Vtune at 0.6 V, and the varactor sees
+       1.52 V at Vtune = 0 at tt.
+     - oxide stress
+     - Open.
+     - pending ``device_voltage_vtune``
+   * - FC7
+     - The varactor's steep region sits above 0.6 V and moves with corner,
+       so the half-window and hand-over margins fail.
+     - risks band select
+     - Open.
+     - pending ``varactor_centring``, ``half_window`` and the locked-list row
+       ``handover_reach``
+   * - FC8
+     - The prescaler ratio was interpolated, so a drifting delay read
+       4.0013 and a swallowed cycle only 4.08.
+     - row misjudged
+     - Whole input cycles counted in every output period, 16 or more.
+     - ``prescaler_divides`` row; ``tests/test_waveform.py``
+   * - FC9
+     - The leaf schematics hold no wire.
+     - unreadable
+     - Open.
+     - pending ``schematic_wires``
+   * - FC10
+     - en = 00 draws 7.3 uA at tt through always-on dividers.
+     - port function
+     - Open.
+     - pending ``off_current``
+   * - FC11
+     - Supply-following gate bias and park give about -56 MHz/V pushing.
+     - phase noise
+     - Open.
+     - pending ``pushing``
+   * - FC12
+     - One whole run took 431 CPU-minutes.
+     - blocks CI
+     - Shorter points and only the points each row needs.
+     - README time table
+   * - FC13
+     - ``extract_match`` compares the schematic with itself until the core
+       is drawn.
+     - misleading
+     - Stated in the README results.
+     - README; pending ``core_layout``
+
+4 Review of the Corrected Plan
+==============================
+
+The corrected plan was read once more, with short runs of one varactor finger
+and of the off state. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - PR1
+     - 40 ns points leave too few rising crossings at 1.33 GHz for a 50
+       crossing fit.
+     - no value at code 63
+     - 30 ns points, rising and falling crossings fitted together (53 at
+       1.33 GHz).
+     - ``tests/test_waveform.py``; coverage and overlap print code 63
+   * - PR2
+     - A 4 to 5 LSB varactor cannot meet the hand-over rule.
+     - breaks hand-over
+     - Open; the range is resized with the varactor.
+     - ``handover_reach``, pending ``half_window``
+   * - PR3
+     - Centring the NMOS branch at ss_cold needs 1.08 to 1.10 V of gate bias
+       under a 1.14 V supply.
+     - risks half window
+     - Open; the branch is chosen with the varactor.
+     - pending ``varactor_centring``
+   * - PR4
+     - en = 00 under 1 uA fails at ff_hot on leakage alone.
+     - figure wrong
+     - The target is under 1 uA at tt and under 10 uA at ff_hot.
+     - pending ``off_current``
+   * - PR5
+     - If fdiv stops inside a window, the logic waits in CLOSE forever.
+     - band select hangs
+     - Open.
+     - pending ``close_timeout``

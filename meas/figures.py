@@ -19,7 +19,6 @@ from meas.waveform import MeasureError, emit
 SETTLED_NS = 10.0          # frequency benches start near the settled swing
 WINDOW_NS = 16 * 20.0      # short counting window, 16 reference cycles
 COUNT_FROM_NS = 150.0      # the code is settled and the window not yet open
-RATIO_FROM_NS = 40.0       # the divider's AC-coupled input has settled its delay
 
 
 # ============================================================================
@@ -37,14 +36,15 @@ def tank_frequency(folder, label, start_ns=SETTLED_NS):
 
 
 def code_label(code, vtune, mode="w"):
-    return f"{mode}_c{code}_v{round(vtune * 100):03d}"
+    return f"{mode}_c{code}_v{vtune:.2f}"
 
 
 # ============================================================================
 # Tuning
 # ============================================================================
 
-COVERAGE_POINTS = [(code, vtune) for code in (0, 63) for vtune in (0.0, 0.6, 1.2)]
+# f(Vtune) keeps one slope sign (row slope_sign), so the band ends lie here
+COVERAGE_POINTS = [(63, 0.0), (0, 1.2)]
 
 
 def coverage(folder):
@@ -157,23 +157,29 @@ def handover(folder):
 # Output chain
 # ============================================================================
 
+# the band's highest and lowest frequency at both enable levels
 PRESCALER_POINTS = [(enable, code, vtune) for enable in ("e11", "e01")
-                    for code in (0, 63) for vtune in (0.0, 1.2)]
+                    for code, vtune in ((0, 1.2), (63, 0.0))]
+PERIODS = 16
 
 
 def prescaler(folder):
-    swings, ratios, margins = {}, {}, {}
+    swings, ratios, margins, highs, lows = {}, {}, {}, {}, {}
     for enable, code, vtune in PRESCALER_POINTS:
         label = f"{enable}_{code_label(code, vtune)}"
         columns = load(folder, label)
         time = waveform.column(columns, "time")
         start = SETTLED_NS * 1e-9
+        settled = time >= start
         lo = waveform.column(columns, "vlo")
         fdiv = waveform.column(columns, "fdiv")
+        supply = float(waveform.column(columns, "vsup_level")[-1])
         swings[label] = waveform.swing_pp(time, lo, start=start)
-        ratios[label] = waveform.cycle_ratio(time, lo, fdiv, start=RATIO_FROM_NS * 1e-9,
-                                             slow_level=0.5 * (fdiv.max() + fdiv.min()))
-        settled = time >= start
+        counts = waveform.cycles_per_period(time, lo, fdiv, start=start,
+                                            slow_level=0.5 * supply, min_periods=PERIODS)
+        ratios[label] = float(np.mean(counts))
+        highs[label] = float(fdiv[settled].max())
+        lows[label] = float(fdiv[settled].min())
         margins[label] = (waveform.column(columns, "tail")[settled].mean()
                           - waveform.column(columns, "vdsat")[settled].mean())
     for label in swings:
@@ -182,6 +188,8 @@ def prescaler(folder):
     emit("swing_mvpp", waveform.worst(swings, "min")[1] * 1e3)
     error = {label: abs(value - 4.0) for label, value in ratios.items()}
     emit("div_ratio", ratios[waveform.worst(error, "max")[0]])
+    emit("fdiv_high_v", waveform.worst(highs, "min")[1])
+    emit("fdiv_low_v", waveform.worst(lows, "max")[1])
     emit("tail_margin_mv", waveform.worst(margins, "min")[1] * 1e3)
 
 
@@ -189,18 +197,15 @@ def prescaler(folder):
 # Start-up and supply
 # ============================================================================
 
-STARTUP_CASES = [f"{enable}_c{code}" for enable in ("e01", "e11") for code in (0, 63)]
 ENABLE_NS = 5.0
 
 
 def startup(folder):
-    times = {}
-    for label in STARTUP_CASES:
-        columns = load(folder, label)
-        times[label] = waveform.settle_time(waveform.column(columns, "time"),
-                                            waveform.column(columns, "vd"), ENABLE_NS * 1e-9)
-        emit(f"t_start_{label}_ns", times[label] * 1e9)
-    emit("t_start_ns", waveform.worst(times, "max")[1] * 1e9)
+    """One case a run: the enable level and the code are the run's parameters."""
+    columns = load(folder, "startup")
+    delay = waveform.settle_time(waveform.column(columns, "time"),
+                                 waveform.column(columns, "vd"), ENABLE_NS * 1e-9)
+    emit("t_start_ns", delay * 1e9)
 
 
 def supply(folder, start_ns=20.0):
@@ -282,6 +287,16 @@ def logic_word(columns, names, threshold):
     return word
 
 
+def window_cycles(time, window, clock, threshold):
+    """Reference clock edges inside the one counting window, its closing edge included."""
+    opens = waveform.crossings(time, window, threshold, "rise")
+    closes = waveform.crossings(time, window, threshold, "fall")
+    if len(opens) != 1 or len(closes) != 1 or closes[0] <= opens[0]:
+        raise MeasureError(f"{len(opens)} window openings and {len(closes)} closings, need one each")
+    edges = waveform.crossings(time, clock, threshold, "rise")
+    return int(np.count_nonzero((edges > opens[0]) & (edges <= closes[0])))
+
+
 def count(folder):
     columns = load(folder, "count")
     time = waveform.column(columns, "time")
@@ -295,6 +310,8 @@ def count(folder):
     emit("count_value", counted)
     emit("count_expected", expected)
     emit("f_div_mhz", f_div / 1e6)
+    emit("window_cycles", window_cycles(time, waveform.column(columns, "window"),
+                                        waveform.column(columns, "clk_ref"), threshold))
     emit("count_error", abs(counted - expected))
 
 

@@ -5,6 +5,7 @@
 
     python3 -m meas.sweeps tank CORNER SOURCE OUTPUT_STEM
     python3 -m meas.sweeps kvco CORNER MODE SOURCE OUTPUT_STEM
+    python3 -m meas.sweeps length SOURCE
 
 SOURCE is the bench folder that signoff sim wrote (its runs are named
 CORNER_PARAMETER_VALUE); OUTPUT_STEM gets .csv and .png.
@@ -15,10 +16,10 @@ import os
 import re
 import sys
 
-from meas import figures
+from meas import figures, waveform
 from meas.waveform import MeasureError
 
-POINT = re.compile(r"([wn])_c(\d+)_v(\d{3})\.wrdata$")
+POINT = re.compile(r"([wn])_c(\d+)_v(\d\.\d\d)\.wrdata$")
 TANK_VTUNES = (0.0, 0.6, 1.2)
 KVCO_CODES = (0, 32, 63)
 
@@ -34,9 +35,9 @@ def collect(source, corner):
             match = POINT.search(os.path.basename(path))
             if not match:
                 continue
-            mode, code, hundredths = match.group(1), int(match.group(2)), int(match.group(3))
+            mode, code, vtune = match.group(1), int(match.group(2)), float(match.group(3))
             label = os.path.basename(path)[: -len(".wrdata")]
-            points[(mode, code, hundredths / 100)] = figures.tank_frequency(run, label)
+            points[(mode, code, vtune)] = figures.tank_frequency(run, label)
     return points
 
 
@@ -80,6 +81,33 @@ def kvco(corner, mode, source, stem):
     plot(stem, f"make kvco MODE={mode} at {corner} (schematic core)", "Vtune (V)", "Kvco (MHz/V)", curves)
 
 
+SHORT_POINT_NS = (10.0, 30.0)
+LONG_POINT_NS = (50.0, 200.0)
+
+
+def point_length(source):
+    """Frequency of each long point read as a CI point and as a long one."""
+    paths = sorted(glob.glob(os.path.join(source, "*.wrdata")))
+    if not paths:
+        raise MeasureError(f"no points under {source}")
+    errors = {}
+    for path in paths:
+        columns = waveform.read_wrdata(path)
+        time = waveform.column(columns, "time")
+        value = waveform.column(columns, "vd")
+        if time[-1] < LONG_POINT_NS[1] * 1e-9 * 0.999:
+            raise MeasureError(f"{path}: ends at {time[-1] * 1e9:.1f} ns")
+        short = waveform.frequency(time, value, *(edge * 1e-9 for edge in SHORT_POINT_NS))
+        long = waveform.frequency(time, value, *(edge * 1e-9 for edge in LONG_POINT_NS))
+        label = os.path.basename(path)[: -len(".wrdata")]
+        errors[label] = 100.0 * (short - long) / long
+        print(f"{label}: {short / 1e9:.6f} GHz short, {long / 1e9:.6f} GHz long, "
+              f"{errors[label]:+.4f} %")
+    name, worst = waveform.worst({key: abs(value) for key, value in errors.items()}, "max")
+    print(f"largest difference {worst:.4f} % at {name}")
+    return worst
+
+
 def plot(stem, title, xlabel, ylabel, curves, band=False):
     import matplotlib
     matplotlib.use("Agg")
@@ -106,6 +134,8 @@ def main(argv):
             tank(argv[2], argv[3], argv[4])
         elif len(argv) == 6 and argv[1] == "kvco" and argv[3] in ("wide", "narrow"):
             kvco(argv[2], argv[3], argv[4], argv[5])
+        elif len(argv) == 3 and argv[1] == "length":
+            point_length(argv[2])
         else:
             print(__doc__.strip(), file=sys.stderr)
             return 2

@@ -75,39 +75,44 @@ def crossings(time, value, level=0.0, edge="rise"):
 
 
 def frequency(time, value, start=0.0, stop=None, level=0.0, min_crossings=50):
-    """Mean frequency from a line fitted through rising-crossing times."""
+    """Mean frequency from rising and falling crossing times.
+
+    Both edges are fitted with one period and an intercept each, so a short
+    window gives twice the crossings and an uneven duty cycle costs nothing.
+    """
     keep = time >= start
     if stop is not None:
         keep &= time <= stop
-    times = crossings(time[keep], value[keep], level, "rise")
-    if len(times) < min_crossings:
-        raise MeasureError(f"{len(times)} crossings, need {min_crossings}")
-    cycles = np.arange(len(times))
-    period = np.polyfit(cycles, times, 1)[0]
+    rises = crossings(time[keep], value[keep], level, "rise")
+    falls = crossings(time[keep], value[keep], level, "fall")
+    if len(rises) + len(falls) < min_crossings or min(len(rises), len(falls)) < 2:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling crossings, "
+                           f"need {min_crossings} in all")
+    cycles = np.concatenate([np.arange(len(rises)), np.arange(len(falls))])
+    is_rise = np.concatenate([np.ones(len(rises)), np.zeros(len(falls))])
+    design = np.column_stack([cycles, is_rise, 1.0 - is_rise])
+    period = np.linalg.lstsq(design, np.concatenate([rises, falls]), rcond=None)[0][0]
     if period <= 0:
         raise MeasureError("crossing times do not increase")
     return 1.0 / period
 
 
-def cycle_ratio(time, fast, slow, start=0.0, fast_level=0.0, slow_level=0.0, min_edges=10):
-    """Cycles of `fast` per cycle of `slow`, counted between slow's first and last
-    rising edges after `start`.
+def cycles_per_period(time, fast, slow, start=0.0, fast_level=0.0, slow_level=0.0,
+                      min_periods=16):
+    """Whole rising edges of `fast` in every period of `slow` after `start`.
 
-    The fast signal's cycle count is interpolated at each slow edge, so the
-    ratio is exact for a divider whose delay has settled, and a drifting delay
-    inside the span shows as an error rather than being averaged away by two
-    separate frequency fits.
+    Each period runs from one rising edge of the slow signal to the next, and
+    holds exactly N fast edges for a divider by N, whatever its delay does.
     """
     keep = time >= start
     fast_edges = crossings(time[keep], fast[keep], fast_level, "rise")
     slow_edges = crossings(time[keep], slow[keep], slow_level, "rise")
-    if len(fast_edges) < 2:
-        raise MeasureError(f"{len(fast_edges)} fast edges, need 2")
-    slow_edges = slow_edges[(slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])]
-    if len(slow_edges) < min_edges:
-        raise MeasureError(f"{len(slow_edges)} slow edges within the fast signal, need {min_edges}")
-    count = np.interp(slow_edges, fast_edges, np.arange(len(fast_edges)))
-    return float((count[-1] - count[0]) / (len(slow_edges) - 1))
+    # a period is whole only if a fast edge follows its end
+    if len(fast_edges):
+        slow_edges = slow_edges[slow_edges < fast_edges[-1]]
+    if len(slow_edges) < min_periods + 1:
+        raise MeasureError(f"{max(len(slow_edges) - 1, 0)} whole slow periods, need {min_periods}")
+    return np.diff(np.searchsorted(fast_edges, slow_edges))
 
 
 def swing_pp(time, value, start=0.0, stop=None):

@@ -39,11 +39,10 @@ def figures_of(capsys):
 
 # ---- coverage -----------------------------------------------------------------
 
-def test_coverage_edges(tmp_path, capsys):
-    table = {0: (1.70e9, 1.75e9, 1.80e9), 63: (1.36e9, 1.38e9, 1.40e9)}
-    for code, values in table.items():
-        for vtune, value in zip((0.0, 0.6, 1.2), values):
-            write(tmp_path, figures.code_label(code, vtune), vd=tone(value))
+@pytest.mark.parametrize("low_code", [63, 0])
+def test_coverage_edges_in_both_orders(tmp_path, capsys, low_code):
+    for code, vtune in figures.COVERAGE_POINTS:
+        write(tmp_path, figures.code_label(code, vtune), vd=tone(1.36e9 if code == low_code else 1.80e9))
     figures.coverage(tmp_path)
     found = figures_of(capsys)
     assert found["f_low_ghz"] == pytest.approx(1.36, rel=1e-4)
@@ -51,7 +50,7 @@ def test_coverage_edges(tmp_path, capsys):
 
 
 def test_coverage_missing_point_fails(tmp_path):
-    write(tmp_path, figures.code_label(0, 0.0), vd=tone(1.7e9))
+    write(tmp_path, figures.code_label(63, 0.0), vd=tone(1.4e9))
     with pytest.raises(MeasureError):
         figures.coverage(tmp_path)
 
@@ -123,7 +122,8 @@ def level(value, stop=80e-9):
 
 
 def write_prescaler(folder, label, vlo, fdiv, tail=0.30, vdsat=0.10):
-    write(folder, label, vlo=vlo, fdiv=fdiv, tail=level(tail), vdsat=level(vdsat))
+    write(folder, label, vlo=vlo, fdiv=fdiv, tail=level(tail), vdsat=level(vdsat),
+          vsup_level=level(1.2))
 
 
 @pytest.mark.parametrize("divide,expected", [(4, 4.0), (2, 2.0)])
@@ -158,10 +158,23 @@ def test_prescaler_tail_margin_least_in_both_orders(tmp_path, capsys, low_index)
     assert figures_of(capsys)["tail_margin_mv"] == pytest.approx(50.0, rel=1e-3)
 
 
+def test_prescaler_fdiv_levels_in_both_orders(tmp_path, capsys):
+    points = figures.PRESCALER_POINTS
+    for index, (enable, code, vtune) in enumerate(points):
+        high = 1.05 if index == len(points) - 1 else 1.2
+        label = f"{enable}_{figures.code_label(code, vtune)}"
+        write_prescaler(tmp_path, label, tone(1.6e9, 0.3, 80e-9), square(0.4e9, high=high))
+    figures.prescaler(tmp_path)
+    found = figures_of(capsys)
+    assert found["fdiv_high_v"] == pytest.approx(1.05)
+    assert found["fdiv_low_v"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_prescaler_missing_tail_column_fails(tmp_path):
     for enable, code, vtune in figures.PRESCALER_POINTS:
         label = f"{enable}_{figures.code_label(code, vtune)}"
-        write(tmp_path, label, vlo=tone(1.6e9, 0.3, 80e-9), fdiv=square(0.4e9))
+        write(tmp_path, label, vlo=tone(1.6e9, 0.3, 80e-9), fdiv=square(0.4e9),
+              vsup_level=level(1.2))
     with pytest.raises(MeasureError):
         figures.prescaler(tmp_path)
 
@@ -175,11 +188,16 @@ def growing(tau, stop=250e-9):
     return 0.6 * envelope * np.sin(2 * math.pi * 1.6e9 * time)
 
 
-def test_startup_takes_the_slowest_case(tmp_path, capsys):
-    for index, label in enumerate(figures.STARTUP_CASES):
-        write(tmp_path, label, vd=growing(20e-9 if index == 1 else 10e-9))
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_startup_known_growth(tmp_path, capsys, tau):
+    write(tmp_path, "startup", vd=growing(tau))
     figures.startup(tmp_path)
-    assert figures_of(capsys)["t_start_ns"] == pytest.approx(20 * math.log(10), abs=1.5)
+    assert figures_of(capsys)["t_start_ns"] == pytest.approx(tau * 1e9 * math.log(10), abs=1.5)
+
+
+def test_startup_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.startup(tmp_path)
 
 
 def test_supply_mean_current(tmp_path, capsys):
@@ -197,12 +215,17 @@ def test_extract_match_error(tmp_path, capsys):
     assert figures_of(capsys)["freq_error_pct"] == pytest.approx(6.25, rel=1e-4)
 
 
-def count_file(folder, value, done=1.2, f_div=400e6):
-    stop = 400e-9
-    length = int(stop / STEP)
+def count_file(folder, value, done=1.2, f_div=400e6, window=(100e-9, 420e-9), clock_edges=1):
+    """A finished window of 16 reference cycles from 100 ns; clock_edges = 2
+    is a clock that the logic saw twice per edge, so its window is 8 cycles."""
+    stop = 500e-9
+    time = np.arange(0, stop, STEP)
+    length = len(time)
     bits = {f"c{bit}": np.full(length, 1.2 * ((value >> bit) & 1)) for bit in range(11)}
-    write(folder, "count", fdiv=square(f_div, stop), done=np.full(length, done),
-          vsup_level=np.full(length, 1.2), **bits)
+    clock = square(50e6, stop)
+    opened = (time > window[0] + 0.1e-9) & (time < window[0] + (window[1] - window[0]) / clock_edges + 0.1e-9)
+    write(folder, "count", fdiv=square(f_div, stop), clk_ref=clock, window=1.2 * opened,
+          done=np.full(length, done), vsup_level=np.full(length, 1.2), **bits)
 
 
 def test_count_known_window(tmp_path, capsys):
@@ -211,6 +234,13 @@ def test_count_known_window(tmp_path, capsys):
     found = figures_of(capsys)
     assert found["count_value"] == 128
     assert found["count_error"] == pytest.approx(0.0, abs=0.01)
+    assert found["window_cycles"] == 16
+
+
+def test_count_sees_a_window_of_half_length(tmp_path, capsys):
+    count_file(tmp_path, 128, clock_edges=2)
+    figures.count(tmp_path)
+    assert figures_of(capsys)["window_cycles"] == 8
 
 
 def test_count_reads_msb_first(tmp_path, capsys):
@@ -221,6 +251,12 @@ def test_count_reads_msb_first(tmp_path, capsys):
 
 def test_count_unfinished_window_fails(tmp_path):
     count_file(tmp_path, 128, done=0.0)
+    with pytest.raises(MeasureError):
+        figures.count(tmp_path)
+
+
+def test_count_window_that_never_closes_fails(tmp_path):
+    count_file(tmp_path, 128, window=(100e-9, 600e-9))
     with pytest.raises(MeasureError):
         figures.count(tmp_path)
 

@@ -32,7 +32,7 @@ def tank_runs(root, skip=None):
         for code in range(8 * group, 8 * group + 8):
             for vtune in sweeps.TANK_VTUNES:
                 if (code, vtune) != skip:
-                    write_point(run, f"w_c{code}_v{round(vtune * 100):03d}", frequency_of(code, vtune))
+                    write_point(run, f"w_c{code}_v{vtune:.2f}", frequency_of(code, vtune))
 
 
 def test_tank_record(tmp_path):
@@ -63,9 +63,38 @@ def test_kvco_record(tmp_path):
         run = tmp_path / f"tt_code_{code}.0"
         run.mkdir()
         for step in range(13):
-            write_point(run, f"n_c{code}_v{10 * step:03d}", 1.6e9 + 2e7 * step / 10)
+            write_point(run, f"n_c{code}_v{step / 10:.2f}", 1.6e9 + 2e7 * step / 10)
     stem = tmp_path / "kvco"
     sweeps.kvco("tt", "narrow", str(tmp_path), str(stem))
     rows = stem.with_suffix(".csv").read_text().splitlines()[2:]
     assert len(rows) == 12
     assert [float(x) for x in rows[0].split(",")[1:]] == pytest.approx([20.0, 20.0, 20.0], rel=1e-3)
+
+
+def chirp_point(folder, label, settled, early, stop=200e-9):
+    """A tone at `early` for its first 20 ns, then at `settled`."""
+    time = np.arange(0, stop, STEP)
+    frequency = np.where(time < 20e-9, early, settled)
+    phase = 2 * math.pi * np.cumsum(frequency) * STEP
+    with open(folder / f"{label}.wrdata", "w") as handle:
+        handle.write("time vd\n")
+        for t, v in zip(time, 0.6 * np.sin(phase + 0.1)):
+            handle.write(f"{t:.6e} {v:.6e}\n")
+
+
+def test_point_length_known_drift(tmp_path):
+    chirp_point(tmp_path, "w_c63_v0.00", 1.40e9, 1.40e9)
+    chirp_point(tmp_path, "w_c0_v1.20", 1.80e9, 1.80e9 * 1.002)
+    # half of the short window runs 0.2 % fast
+    assert sweeps.point_length(str(tmp_path)) == pytest.approx(0.1, abs=0.01)
+
+
+def test_point_length_refuses_a_short_run(tmp_path):
+    chirp_point(tmp_path, "w_c63_v0.00", 1.40e9, 1.40e9, stop=40e-9)
+    with pytest.raises(MeasureError):
+        sweeps.point_length(str(tmp_path))
+
+
+def test_point_length_needs_points(tmp_path):
+    with pytest.raises(MeasureError):
+        sweeps.point_length(str(tmp_path))

@@ -36,6 +36,18 @@ def test_frequency_needs_enough_crossings():
         waveform.frequency(time, value)
 
 
+def test_short_window_counts_both_edges():
+    # 20 ns at 1.33 GHz holds about 26 rising and 26 falling crossings
+    time, value = sine(1.33e9, stop=30e-9)
+    assert waveform.frequency(time, value, start=10e-9) == pytest.approx(1.33e9, rel=1e-5)
+
+
+def test_uneven_duty_cycle_keeps_the_frequency():
+    time, value = sine(1.6e9)
+    square = np.where(value > 0.2, 1.0, 0.0)
+    assert waveform.frequency(time, square, level=0.5) == pytest.approx(1.6e9, rel=1e-4)
+
+
 def test_flat_signal_has_no_frequency():
     time = np.arange(0, 40e-9, 1e-12)
     with pytest.raises(MeasureError):
@@ -109,31 +121,44 @@ def test_bad_files_fail(name):
         waveform.read_wrdata(CASES / name)
 
 
-# ---- cycle ratio ------------------------------------------------------------
+# ---- cycles per period ------------------------------------------------------
 
 @pytest.mark.parametrize("divide", [4, 2, 5])
-def test_cycle_ratio_of_known_divider(divide):
+def test_whole_cycles_of_known_divider(divide):
     time, fast = sine(1.6e9, stop=80e-9)
     _, slow = sine(1.6e9 / divide, phase=1.1, stop=80e-9)
-    assert waveform.cycle_ratio(time, fast, slow) == pytest.approx(divide, rel=1e-4)
+    counts = waveform.cycles_per_period(time, fast, slow, min_periods=10)
+    assert set(counts) == {divide}
 
 
-def test_cycle_ratio_is_not_its_inverse():
+def test_whole_cycles_are_not_their_inverse():
     time, fast = sine(1.6e9, stop=80e-9)
     _, slow = sine(0.4e9, stop=80e-9)
-    assert waveform.cycle_ratio(time, slow, fast, min_edges=2) == pytest.approx(0.25, rel=1e-3)
+    counts = waveform.cycles_per_period(time, slow, fast, min_periods=16)
+    assert np.mean(counts) == pytest.approx(0.25, abs=0.02)
 
 
-def test_cycle_ratio_sees_a_drifting_delay():
-    # the slow edges slip 0.5 ns against the fast signal over the span
+def test_whole_cycles_ignore_a_drifting_delay():
+    # the slow edges start 0.3 of a fast period after a fast edge and slip
+    # 0.2 ns (0.32 of a period) over the span, so every period still holds four
     time, fast = sine(1.6e9, stop=80e-9)
-    slip = 0.5e-9 * time / time[-1]
-    slow = np.sin(2 * math.pi * 0.4e9 * (time - slip))
-    assert waveform.cycle_ratio(time, fast, slow) > 4.02
+    slip = 0.2e-9 * time / time[-1]
+    slow = np.sin(2 * math.pi * 0.4e9 * (time - slip) - 0.4)
+    assert set(waveform.cycles_per_period(time, fast, slow)) == {4}
 
 
-def test_cycle_ratio_needs_enough_slow_edges():
+def test_whole_cycles_see_a_swallowed_cycle():
+    # one whole fast cycle held at its minimum, from trough to trough
+    time, fast = sine(1.6e9, stop=80e-9)
+    _, slow = sine(0.4e9, phase=-0.4, stop=80e-9)
+    trough = (64.75 - 0.3 / (2 * math.pi)) / 1.6e9
+    missing = (time > trough) & (time < trough + 1 / 1.6e9)
+    counts = waveform.cycles_per_period(time, np.where(missing, -0.5, fast), slow)
+    assert sorted(counts)[0] == 3 and np.mean(counts) < 4
+
+
+def test_whole_cycles_need_enough_periods():
     time, fast = sine(1.6e9, stop=80e-9)
     _, slow = sine(0.4e9, stop=80e-9)
     with pytest.raises(MeasureError):
-        waveform.cycle_ratio(time, fast, slow, start=60e-9)
+        waveform.cycles_per_period(time, fast, slow, start=60e-9)

@@ -1,14 +1,17 @@
 * ---------------------------------------------------------------------------
 * code.spice : static bank code
 * ---------------------------------------------------------------------------
-* Driven through 1 kohm like the band-select outputs; benches alter vb0..vb5.
+* Driven through 1 kohm like the band-select outputs. Benches set the code
+* with `alterparam bank_code = N` followed by `reset`.
 
-vb0 b0_s 0 0
-vb1 b1_s 0 0
-vb2 b2_s 0 0
-vb3 b3_s 0 0
-vb4 b4_s 0 0
-vb5 b5_s 0 0
+.param bank_code = 0
+
+vb0 b0_s 0 {vdd * (floor(bank_code / 1)  - 2 * floor(bank_code / 2))}
+vb1 b1_s 0 {vdd * (floor(bank_code / 2)  - 2 * floor(bank_code / 4))}
+vb2 b2_s 0 {vdd * (floor(bank_code / 4)  - 2 * floor(bank_code / 8))}
+vb3 b3_s 0 {vdd * (floor(bank_code / 8)  - 2 * floor(bank_code / 16))}
+vb4 b4_s 0 {vdd * (floor(bank_code / 16) - 2 * floor(bank_code / 32))}
+vb5 b5_s 0 {vdd * (floor(bank_code / 32) - 2 * floor(bank_code / 64))}
 
 rb0 b0_s b0 1k
 rb1 b1_s b1 1k

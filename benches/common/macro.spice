@@ -21,7 +21,7 @@ clo_p lo_p 0 100f
 clo_n lo_n 0 100f
 
 * counter input, a kit inverter as the first gate of the logic
-xcounter_in fdiv fdiv_b vdd 0 sg13g2_inv_1
+xcounter_in fdiv_b fdiv vdd 0 sg13g2_inv_1
 
 * divider start state
 * A noiseless run of a symmetric divider can sit at its metastable point, so

@@ -8,38 +8,29 @@
 .option num_threads=1 method=trap reltol=1e-4
 .include benches/common/kick.spice
 
-.param code = 32 wide = 1
-.csparam bank_code = {code}
-.csparam wide_mode = {wide}
+.param code = 32 wide_flag = 1
+.csparam case_code = {code}
+.csparam case_wide = {wide_flag}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-let mode_level = vsup * wide_mode
-set code = "$&bank_code"
-if wide_mode > 0.5
+set code = "$&case_code"
+set wide_value = "$&case_wide"
+alterparam bank_code = $code
+alterparam wide = $wide_value
+set mode = n
+if case_wide > 0.5
   set mode = w
-else
-  set mode = n
 end
 
-* Each point starts from reset, which clears the last run's state and every
-* alter and save, so the operating point is found afresh from the deck.
-foreach vt 000 010 020 030 040 050 060 070 080 090 100 110 120
+foreach vt 0.00 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20
+  alterparam tune_v = $vt
   reset
   save xdut.tp xdut.tn
-  alter vmode dc = $&mode_level
-  let k = 0
-  foreach name vb0 vb1 vb2 vb3 vb4 vb5
-    let level = vsup * (floor($code/2^k) - 2*floor($code/2^(k+1)))
-    alter $name dc = $&level
-    let k = k + 1
-  end
-  let level = $vt / 100
-  alter vtune dc = $&level
-  tran 10p 50n
+  tran 10p 30n
   let vd = v(xdut.tp) - v(xdut.tn)
   wrdata {$mode}_c{$code}_v{$vt}.wrdata vd
 end

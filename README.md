@@ -9,7 +9,8 @@ band-select counter and code search in SystemVerilog.
 This is the first cut. Every block is transistors on the kit's sg13_lv
 devices, simulated as schematics with estimated wire loads and junction
 areas. The core is not drawn yet, so no figure below comes from an extracted
-layout, and the behavioural model is not built yet.
+layout, and the behavioural model, the band-select search's benches and its
+flow are not built yet.
 
 ## 1 Block Diagram
 
@@ -30,27 +31,30 @@ The coil and the blocks right of the tank are outside the drawn core.
 
 ## 2 Results
 
-The table below holds every row of the specification with its figure, the
-corners it is judged at and its result. Every transistor figure comes from
-the schematic with estimated wire loads, from the run
-`signoff run signoff/nowtune.toml` on 2026-12-22; a range gives the least and
-the largest value over the corners (and the temperature, supply and mismatch
-points) that the row names. Rows that are not met, and rows not built yet,
-stand in `signoff/pending` with their best figure.
+The table below holds every row of the specification and the project's own
+rows, with the figure and the corner at which it is worst. Every transistor
+figure comes from the schematic with estimated wire loads, in the run of
+`.ci/run` on a clean clone of 2026-12-22 (`signoff run
+signoff/nowtune.toml`, ended SIGNOFF OPEN). A range gives the least and the
+largest value over the corners, temperatures, supplies and mismatch samples
+that the row names. Rows that are not met, and rows not built yet, stand in
+`signoff/pending` with their best figure. Rows that the specification judges
+on extracted transistors are met on the schematic only, because the core is
+not drawn yet.
 
-| row | result | figure (schematic, signoff run of 2026-12-22) |
+| row | result | figure (schematic) |
 |---|---|---|
-| coverage_low | met | 1.43095 GHz (at most 1.472) at ff_hot temp=-40 vdd=1.14; 12 values from 1.3341 to 1.4309 |
-| coverage_high | met | 1.8115 GHz (at least 1.704) at ss_cold temp=110 vdd=1.26; 12 values from 1.8115 to 1.9036 |
-| overlap | met | 87.4623 % (at least 30) at ss_cold sample 4; 12 values from 87.462 to 88.957 |
-| kvco_ratio | met | 0.423904 (at least 0.25, at most 0.5) at ss_cold; 3 values from 0.40097 to 0.4239 |
-| prescaler_swing | met | 748.951 mVpp (at least 300) at ss_cold; 3 values from 748.95 to 825.53 |
-| prescaler_divides | not met | 4.00133 (at least 3.999, at most 4.001) at ss_cold sample 4; 12 values from 4 to 4.0013, 4 outside |
-| startup | no value | 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/nowtune/spec/startup/ss_cold/run.log |
-| extract_match | met | 0.000382889 % (at most 3) at ss_cold; 3 values from 5.5025e-06 to 0.00038289 |
-| supply_current | met | 5.89826 mA (at most 8) at tt |
-| count_tt | met | 0.65978 counts (at most 1) at tt |
-| count | not met | 1.31746 counts (at most 1) at ff_hot; 3 values from 0.020027 to 1.3175, 1 outside |
+| coverage_low | met | 1.4309 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.3341 to 1.4309 |
+| coverage_high | met | 1.8115 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.8115 to 1.9036 |
+| overlap | met | 87.49 % (at least 30) at ss_cold sample 4; 12 values from 87.49 to 88.96 |
+| kvco_ratio | met | 0.448 (0.25 to 0.5) at ss_cold; 0.401 at tt, 0.407 at ff_hot |
+| prescaler_swing | met | 748.8 mVpp (at least 300) at ss_cold, en = 01; 825.6 at tt |
+| prescaler_divides | met | 4 whole input cycles in every output period, at every corner and mismatch sample (15 runs) |
+| startup | met | 43.35 ns (at most 200) at ss_cold, en = 11, code 63; 26.3 to 43.4 ns over the four cases |
+| extract_match | met, not yet judged | 0.0002 % at ss_cold; the core is not drawn, so the schematic is compared with itself and the row proves nothing yet |
+| supply_current | met | 5.84 mA (at most 8) at tt |
+| count_tt | met | 0.68 counts (at most 1) at tt: 124 counted, 124.68 expected |
+| count | met | 0.68 counts at tt; 0.33 at ff_hot, 0.0006 at ss_cold |
 | model_match | not built yet | - |
 | model_overlap | not built yet | - |
 | bandsel_window | not built yet | - |
@@ -63,19 +67,30 @@ stand in `signoff/pending` with their best figure.
 | flow_setup_slack | not built yet | - |
 | flow_hold_slack | not built yet | - |
 | flow_derate | not built yet | - |
-| device_voltage | met | 1.30747 V (at most 1.5) at ff_hot |
-| handover_reach | not met | -9.24569 MHz (at least 0) at ss_cold; 2 values from -9.2457 to -7.8881, 2 outside |
+| phase_noise (stretch) | met | -127.9 dBc/Hz (at most -110) at ff_hot; -129.6 at tt, -130.7 at ss_cold |
+| device_voltage (own) | met | 1.307 V (at most 1.5) at ff_hot, Vtune 0.6 V only |
+| handover_reach (own) | not met | -9.25 MHz (at least 0) at ss_cold; -7.95 MHz at ff_hot |
+| slope_sign (own) | met | 0 sign changes at codes 0, 32 and 63, every corner |
+| count_window (own) | met | 16 reference cycles at every corner |
 
-The project's own rows and figures are listed below.
+The phase-noise figure is an estimate. The noise current across the tank is
+taken by .noise at the DC operating point and turned into phase noise with the
+settled swing, so it leaves out flicker up-conversion, the tail's noise folded
+from twice the carrier and the cyclostationary gain of the pair.
 
-| figure | value at tt | run |
-|---|---|---|
-| kvco.kvco_wide_mhz_per_v | 90.4 MHz/V (code 32, 0.6 V) | signoff run, schematic |
-| kvco.kvco_narrow_mhz_per_v | 36.2 MHz/V | signoff run, schematic |
-| kvco.slope_sign_changes | 0 at tt, ss_cold and ff_hot | signoff run, schematic |
-| kvco.half_window_min_mhz | 6.12 (3.05 at ff_hot) | signoff run, schematic |
-| devvolt.v_max_v | 1.31 V at ff_hot | signoff run, schematic |
-| phase_noise.pn_1mhz_dbc | no value: the noise analysis wrote no data (bench since mended, not run again) | signoff run |
+The project's own figures from the same run are listed below.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kvco.kvco_wide_mhz_per_v (code 32, 0.6 V) | 90.2 MHz/V | 75.2 MHz/V | 54.5 MHz/V |
+| kvco.kvco_narrow_mhz_per_v | 36.2 MHz/V | 33.6 MHz/V | 22.2 MHz/V |
+| kvco.half_window_min_mhz | 6.08 MHz | 11.03 MHz | 3.04 MHz |
+| prescaler.tail_margin_mv (first latch, VDS over VDSAT) | 131 mV | 143 mV | 86 mV |
+| prescaler.fdiv_high_v and fdiv_low_v | 1.223 and -0.017 V | 1.174 and -0.029 V | 1.276 and -0.010 V |
+| count.f_div_mhz (code 32) | 389.6 MHz | 381.3 MHz | 397.9 MHz |
+
+The tuning records of `make tank CORNER=tt` and `make kvco MODE=wide` at tt
+are in `doc/records` (schematic, runs of 2026-12-22).
 
 ## 3 Ports
 
@@ -85,7 +100,7 @@ The macro's ports are listed below.
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply and ground |
 | ibias | input | 50 uA bias current into the macro |
-| en1, en0 | input | tail level: 00 off (under 1 uA), 01 2.4 mA, 11 3.6 mA |
+| en1, en0 | input | tail level: 00 off, 01 2.4 mA, 11 3.6 mA; off drew 7.3 uA at tt in the first cut's review, through bias dividers that stay on (target under 1 uA, open in `signoff/pending`) |
 | b5 to b0 | input | bank code, 0 highest frequency, 63 lowest |
 | vtune | input | fine tuning, 0 to 1.2 V, frequency rising with vtune |
 | mode | input | 1 wide gain (acquisition), 0 narrow gain (tracking) |
@@ -111,6 +126,7 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make test` | builds everything and runs the measurement tests alone |
 | `make tank CORNER=tt` | tuning curve of all 64 codes at Vtune 0, 0.6 and 1.2 V, recorded as CSV and PNG in `doc/records` |
 | `make kvco MODE=wide` | frequency against Vtune (0 to 1.2 V in 0.1 V steps) at codes 0, 32 and 63, in `doc/records` |
+| `make length CORNER=tt` | a 30 ns frequency point against a 200 ns one at the two band ends |
 
 The tools come with the machine: ngspice, xschem, Icarus Verilog and the
 IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages of
@@ -118,14 +134,27 @@ IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages of
 
 ## 5 CI Time
 
-The time of each bench in one whole `signoff run` is listed below, measured
-on an 8-core machine with one ngspice thread per run. Runs of one bench at
-its corners and mismatch samples go in parallel.
+The time of each bench in the `.ci/run` of 2026-12-22 is listed below. That
+run was held to 2 cores of the machine, with one ngspice thread per run, and
+took 53 min wall and 102 CPU-minutes in all. CPU-minutes are the sum over a
+bench's runs, from the times of each run's files, and the span is the wall
+time from its first run's start to its last run's end. Benches overlap, so
+the spans do not add up.
 
-| bench | wall time |
-|---|---|
-| whole `signoff run` | 67 min 38 s (431 min CPU) |
-| startup | stopped by the 30-minute limit at ss_cold |
+| bench | runs | CPU-minutes | span (min) |
+|---|---|---|---|
+| coverage | 12 | 4.9 | 2.5 |
+| overlap | 12 | 25.2 | 12.7 |
+| kvco | 3 | 10.4 | 6.8 |
+| handover | 2 | 6.1 | 6.1 |
+| prescaler | 15 | 25.0 | 14.7 |
+| startup | 4 | 7.0 | 5.0 |
+| extract_match | 3 | 1.4 | 1.4 |
+| supply | 1 | 0.4 | 0.4 |
+| devvolt | 1 | 0.5 | 0.5 |
+| count | 3 | 20.8 | 12.8 |
+| phase_noise | 3 | 0.6 | 0.6 |
+| whole `.ci/run` (installs, tests, signoff) | | 102 | 53 |
 
 ## 6 Documents
 

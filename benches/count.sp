@@ -19,7 +19,7 @@ vlow  low     0 0
 * window edges. Their thresholds are equal: between two thresholds the bridge
 * gives x, and Icarus then sees two rising edges for each clock edge. Vector
 * order is most significant bit first.
-.model to_logic   adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 10p fall_delay = 10p)
+.model to_logic   adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 10p fall_delay = 10p)
 .model to_analog  dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50p t_fall = 50p)
 .model bandsel    d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/cosim/count_probe.vvp"]
 

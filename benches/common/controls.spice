@@ -6,6 +6,10 @@
 * tune_v in volts, wide 1 or 0, tail_legs 1 (en = 01) or 2 (en = 11), and
 * enable_ns, the time at which the enables rise from 0 (0 holds them on from
 * the operating point).
+*
+* Each point needs its reset even where no parameter changed. After a
+* transient, ngspice's next operating point can start from the last state and
+* settle on a solution with volts across the coil.
 
 .param tune_v    = 0.6
 .param wide      = 1

@@ -63,7 +63,13 @@ signoff: all
 check: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; signoff run signoff/nowtune.toml || status=$$?; \
+	  echo "== supply pushing"; $(PYTHON) -m meas.pushing $(BUILD)/signoff/nowtune/spec/coverage || status=1; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# supply pushing from the coverage runs of the last signoff run
+.PHONY: pushing
+pushing:
+	$(PYTHON) -m meas.pushing $(BUILD)/signoff/nowtune/spec/coverage
 
 # ---- long records ------------------------------------------------------------
 CORNERS := tt ss_cold ff_hot
@@ -72,7 +78,7 @@ MODE    ?= wide
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
-.PHONY: tank kvco length
+.PHONY: tank kvco length crossings
 tank: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
@@ -100,3 +106,15 @@ length: all
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
 	signoff sim sweeps/sweeps.toml point_length --corner $(CORNER)
 	$(PYTHON) -m meas.sweeps length $(SWEEPS).point_length/spec/point_length/$(CORNER)
+
+# each block's shortest bench where the ranges cross, once, outside CI
+CROSSINGS := ff_hot_low ff_passive_wcs ss_passive_bcs
+crossings: all
+	@failed=""; for corner in $(CROSSINGS); do \
+	  for bench in coverage prescaler codestep; do \
+	    signoff sim sweeps/sweeps.toml $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
+	  done; \
+	  signoff sim sweeps/sweeps.toml startup --corner $$corner --at legs=1,2 --at code=0,63 \
+	    || failed="$$failed startup@$$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings that printed no figure:$$failed"; exit 1; fi

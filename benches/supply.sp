@@ -20,5 +20,14 @@ save vdd#branch
 tran 10p 60n
 let idd = vdd#branch
 wrdata supply.wrdata idd
+
+* off, en = 00: the enables rise only after the run
+alterparam enable_ns = 1e6
+alterparam kick_ma = 0
+reset
+save vdd#branch
+tran 100p 60n
+let idd = vdd#branch
+wrdata off.wrdata idd
 .endc
 .end

@@ -55,7 +55,7 @@ def worst_voltages(devices, columns):
     return worst
 
 
-def devvolt(folder, labels=("c0", "c63")):
+def devvolt(folder, labels):
     devices = read_devices(os.path.join(folder, "devices.txt"))
     overall = {}
     for label in labels:

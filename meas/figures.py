@@ -208,15 +208,41 @@ def startup(folder):
     emit("t_start_ns", delay * 1e9)
 
 
-def supply(folder, start_ns=20.0):
-    columns = load(folder, "supply")
+def mean_current(folder, label, start_ns=20.0):
+    columns = load(folder, label)
     time = waveform.column(columns, "time")
     current = -waveform.column(columns, "idd")
     keep = time >= start_ns * 1e-9
     if np.count_nonzero(keep) < 10:
-        raise MeasureError("too few points after settling")
-    mean = np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
-    emit("idd_ma", mean * 1e3)
+        raise MeasureError(f"{label}: too few points after settling")
+    return np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def supply(folder):
+    emit("idd_ma", mean_current(folder, "supply") * 1e3)
+    emit("idd_off_ua", mean_current(folder, "off") * 1e6)
+
+
+# one count of a 128-cycle window of the 50 MHz reference, in oscillator Hz
+COUNT_HZ = 4 * 50e6 / 128
+WINDOW_NS = 40.0
+
+
+def codestep(folder):
+    settled = tank_frequency(folder, "settled")
+    columns = load(folder, "step")
+    time = waveform.column(columns, "time")
+    start = float(waveform.column(columns, "window_ns")[-1]) * 1e-9
+    if not time[0] < start <= time[-1] - WINDOW_NS * 1e-9 + 1e-12:
+        raise MeasureError(f"window at {start * 1e9:.1f} ns lies outside the run")
+    stepped = waveform.frequency(time, waveform.column(columns, "vd"), start=start,
+                                 stop=start + WINDOW_NS * 1e-9)
+    at_window = time >= start
+    emit("f_settled_ghz", settled / 1e9)
+    emit("f_window_ghz", stepped / 1e9)
+    emit("line5_at_window_v", float(waveform.column(columns, "line5")[at_window][0]))
+    emit("ref_at_window_v", float(waveform.column(columns, "ref")[at_window][0]))
+    emit("step_error_counts", abs(stepped - settled) / COUNT_HZ)
 
 
 # ============================================================================
@@ -315,9 +341,13 @@ def count(folder):
     emit("count_error", abs(counted - expected))
 
 
+DEVVOLT_POINTS = [code_label(code, vtune, mode) for code in (0, 63)
+                  for mode in ("w", "n") for vtune in (0.0, 1.2)]
+
+
 def devvolt(folder):
     from meas import devices
-    devices.devvolt(folder)
+    devices.devvolt(folder, DEVVOLT_POINTS)
 
 
 BENCHES = {
@@ -327,6 +357,7 @@ BENCHES = {
     "prescaler": prescaler,
     "startup": startup,
     "supply": supply,
+    "codestep": codestep,
     "extract_match": extract_match,
     "count": count,
     "devvolt": devvolt,

@@ -6,7 +6,7 @@
 + vdd vss
 
 xpair vdd vss tp tn ct ibias en1 en0 ibuf idiv nowtune_pair
-xbank tp tn b5 b4 b3 b2 b1 b0 vdd vss nowtune_bank
+xbank tp tn b5 b4 b3 b2 b1 b0 en0 vdd vss nowtune_bank
 xvar  tp tn vtune mode vdd vss nowtune_var
 
 .ends nowtune_core

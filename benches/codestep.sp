@@ -1,0 +1,60 @@
+* nowtune codestep: frequency of the first window after a code step
+* ---------------------------------------------------------------------------
+* codestep.sp : bank code 32 to 16, as the search's second step
+* ---------------------------------------------------------------------------
+.include benches/common/macro.spice
+.include benches/common/controls.spice
+.option num_threads=1 method=trap reltol=1e-4
+.include benches/common/kick.spice
+
+* The search's wait after a code step, in 20 ns reference cycles; it must
+* equal SETTLE_CODE of the band-select logic.
+.param settle_code   = 16
+.param ref_period_ns = 20
+
+* the window's start in ns, written beside the waveform for the measurement
+vwindow window_at 0 {step_at + settle_code * ref_period_ns}
+rwindow window_at 0 1meg
+
+* code 32 until the step, 16 after it; bits 3 to 0 stay low. A step at 0
+* holds code 16 from the operating point.
+.param step_at = 0
+.param t_step  = {max(step_at, 1) * 1n}
+vb5 b5_s 0 pwl(0 {step_at > 0 ? vdd : 0} {t_step} {step_at > 0 ? vdd : 0} {t_step + 100p} 0)
+vb4 b4_s 0 pwl(0 {step_at > 0 ? 0 : vdd} {t_step} {step_at > 0 ? 0 : vdd} {t_step + 100p} {vdd})
+vb3 b3_s 0 0
+vb2 b2_s 0 0
+vb1 b1_s 0 0
+vb0 b0_s 0 0
+rb5 b5_s b5 1k
+rb4 b4_s b4 1k
+rb3 b3_s b3 1k
+rb2 b2_s b2 1k
+rb1 b1_s b1 1k
+rb0 b0_s b0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* settled code 16, the step's far end held from the operating point
+alterparam step_at = 0
+reset
+save xdut.tp xdut.tn
+tran 10p 30n
+let vd = v(xdut.tp) - v(xdut.tn)
+wrdata settled.wrdata vd
+
+* code 32, stepped to 16, then the search's wait and one window
+alterparam step_at = 20
+reset
+save xdut.tp xdut.tn xdut.xcore.xbank.line5 xdut.xcore.xbank.ref window_at
+tran 10p 380n
+let vd = v(xdut.tp) - v(xdut.tn)
+let line5 = v(xdut.xcore.xbank.line5)
+let ref = v(xdut.xcore.xbank.ref)
+let window_ns = v(window_at)
+wrdata step.wrdata vd line5 ref window_ns
+.endc
+.end

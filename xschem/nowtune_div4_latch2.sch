@@ -4,20 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------} -400 -500 0 0 0.3 0.3 {}
-T {nowtune_div4_latch2.sch : CML latch of the second divide-by-2} -400 -470 0 0 0.3 0.3 {}
-T {------------------------------------------------------------} -400 -440 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -200 0 0 {name=p0 lab=dp}
-C {ipin.sym} -300 -160 0 0 {name=p1 lab=dn}
-C {ipin.sym} -300 -120 0 0 {name=p2 lab=cp}
-C {ipin.sym} -300 -80 0 0 {name=p3 lab=cn}
-C {ipin.sym} -300 -40 0 0 {name=p4 lab=vbn}
-C {opin.sym} -300 0 0 0 {name=p5 lab=qp}
-C {opin.sym} -300 40 0 0 {name=p6 lab=qn}
-C {iopin.sym} -300 80 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 120 0 0 {name=p8 lab=vss}
-T {load} 0 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1
+T {------------------------------------------------------------} -460 -560 0 0 0.3 0.3 {}
+T {nowtune_div4_latch2.sch : CML latch of the second divide-by-2} -460 -530 0 0 0.3 0.3 {}
+T {------------------------------------------------------------} -460 -500 0 0 0.3 0.3 {}
+C {ipin.sym} -480 -100 0 0 {name=p0 lab=dp}
+C {ipin.sym} 0 -100 0 1 {name=p1 lab=dn}
+C {ipin.sym} -480 60 0 0 {name=p2 lab=cp}
+C {ipin.sym} 560 60 0 1 {name=p3 lab=cn}
+C {ipin.sym} -480 200 0 0 {name=p4 lab=vbn}
+C {opin.sym} 560 -280 0 0 {name=p5 lab=qp}
+C {opin.sym} 560 -240 0 0 {name=p6 lab=qn}
+C {iopin.sym} -480 -440 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -480 300 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/rppd.sym} -300 -370 0 1 {name=R2
 w=1e-6
 l=17.6e-6
 model=rppd
@@ -25,10 +24,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=qp}
-T {4.6 kohm, 460 mV swing at 100 uA} 80 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} 320 -370 0 0 {name=R1
 w=1e-6
 l=17.6e-6
 model=rppd
@@ -36,90 +32,120 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 200 -330 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 200 -270 0 1 {name=l4 lab=qn}
-T {track pair} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MD1
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -100 0 0 {name=MD1
 l=0.18u
 w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=dp}
-C {lab_pin.sym} 20 -130 0 1 {name=l6 lab=qn}
-C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=track}
-C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=vss}
-T {the first stage's pair at half the current} 80 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MD2
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 -100 0 1 {name=MD2
 l=0.18u
 w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 180 -100 0 0 {name=l9 lab=dn}
-C {lab_pin.sym} 220 -130 0 1 {name=l10 lab=qp}
-C {lab_pin.sym} 220 -70 0 1 {name=l11 lab=track}
-C {lab_pin.sym} 220 -100 0 1 {name=l12 lab=vss}
-T {hold pair} 400 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=ML1
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -100 0 1 {name=ML1
 l=0.18u
 w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 380 -100 0 0 {name=l13 lab=qp}
-C {lab_pin.sym} 420 -130 0 1 {name=l14 lab=qn}
-C {lab_pin.sym} 420 -70 0 1 {name=l15 lab=hold}
-C {lab_pin.sym} 420 -100 0 1 {name=l16 lab=vss}
-T {the first stage's pair at half the current} 480 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=ML2
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=ML2
 l=0.18u
 w=10u
 ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 580 -100 0 0 {name=l17 lab=qn}
-C {lab_pin.sym} 620 -130 0 1 {name=l18 lab=qp}
-C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=hold}
-C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=vss}
-T {clock pair} 0 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MC1
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=MC1
 l=0.18u
 w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -20 100 0 0 {name=l21 lab=cp}
-C {lab_pin.sym} 20 70 0 1 {name=l22 lab=track}
-C {lab_pin.sym} 20 130 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 20 100 0 1 {name=l24 lab=vss}
-T {8.3 uA/um balanced, as the first stage} 80 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MC2
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 1 {name=MC2
 l=0.18u
 w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 180 100 0 0 {name=l25 lab=cn}
-C {lab_pin.sym} 220 70 0 1 {name=l26 lab=hold}
-C {lab_pin.sym} 220 130 0 1 {name=l27 lab=tail}
-C {lab_pin.sym} 220 100 0 1 {name=l28 lab=vss}
-T {tail} 0 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MT
+C {sg13g2_pr/sg13_lv_nmos.sym} 10 200 0 0 {name=MT
 l=0.5u
 w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} -20 300 0 0 {name=l29 lab=vbn}
-C {lab_pin.sym} 20 270 0 1 {name=l30 lab=tail}
-C {lab_pin.sym} 20 330 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l32 lab=vss}
-T {2 units of the 50 uA reference} 80 270 0 0 0.2 0.2 {}
+C {lab_wire.sym} -180 -30 0 0 {name=l1 lab=track}
+C {lab_wire.sym} 240 -30 0 0 {name=l2 lab=hold}
+C {lab_wire.sym} 30 130 0 0 {name=l3 lab=tail}
+C {lab_pin.sym} -300 -100 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -60 -100 0 0 {name=l5 lab=vss}
+C {lab_pin.sym} 160 -100 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 320 -100 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -180 60 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 240 60 0 0 {name=l9 lab=vss}
+T {as R1} -280 -390 0 0 0.2 0.2 {}
+T {4.6 kohm, 460 mV swing
+at 100 uA} 470 -390 0 0 0.2 0.2 {}
+T {the first stage's pair
+at half the current} -470 -70 0 0 0.2 0.2 {}
+T {as MD1} -30 -70 0 0 0.2 0.2 {}
+T {the first stage's pair
+at half the current} 20 -40 0 0 0.2 0.2 {}
+T {as ML1} 430 -110 0 0 0.2 0.2 {}
+T {8.3 uA/um balanced,
+as the first stage} -470 80 0 0 0.2 0.2 {}
+T {as MC1} 320 80 0 0 0.2 0.2 {}
+T {2 units of the
+50 uA reference} 130 190 0 0 0.2 0.2 {}
+N -480 -440 -300 -440 {}
+N -300 -440 320 -440 {}
+N -300 -400 -300 -440 {}
+N 320 -400 320 -440 {}
+N -480 -100 -340 -100 {}
+N -20 -100 0 -100 {}
+N 200 -100 200 -170 {}
+N 200 -170 320 -170 {}
+N 280 -100 280 -200 {}
+N 280 -200 160 -200 {}
+N -300 -340 -300 -240 {}
+N -300 -240 -300 -130 {}
+N 160 -240 160 -200 {}
+N 160 -200 160 -130 {}
+N -60 -280 -60 -130 {}
+N 320 -340 320 -280 {}
+N 320 -280 320 -170 {}
+N 320 -170 320 -130 {}
+N -300 -240 160 -240 {}
+N 160 -240 560 -240 {}
+N -60 -280 320 -280 {}
+N 320 -280 560 -280 {}
+N -300 -70 -300 -30 {}
+N -60 -70 -60 -30 {}
+N -300 -30 -180 -30 {}
+N -180 -30 -60 -30 {}
+N -180 -30 -180 30 {}
+N 160 -70 160 -30 {}
+N 320 -70 320 -30 {}
+N 160 -30 240 -30 {}
+N 240 -30 320 -30 {}
+N 240 -30 240 30 {}
+N -480 60 -220 60 {}
+N 280 60 560 60 {}
+N -180 90 -180 130 {}
+N 240 90 240 130 {}
+N -180 130 30 130 {}
+N 30 130 240 130 {}
+N 30 130 30 170 {}
+N -480 200 -10 200 {}
+N 30 200 40 200 {}
+N 40 200 40 230 {}
+N 40 230 30 230 {}
+N 30 230 30 300 {}
+N -480 300 30 300 {}

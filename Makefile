@@ -47,6 +47,29 @@ $(BUILD)/cosim/count_probe.vvp: benches/count_probe.sv rtl/nowtune_bandsel.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s count_probe -o $@ $^
 
+# ---- layout -----------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout: $(BUILD)/layout/nowtune_core.gds
+
+# Magic writes the kit's poly resistors without their EXTBlock and nSD
+# layers, so finish_gds.py adds them to the raw GDS.
+$(BUILD)/layout/nowtune_core.gds: layout/nowtune_core.tcl layout/finish_gds.py
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/nowtune_core.raw.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nowtune_core.tcl < /dev/null > $(@D)/magic.log 2>&1 \
+	  || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep -q "nowtune_core bounding box" $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $(@D)/nowtune_core.raw.gds $@ nowtune_core
+
+.PHONY: layout-png
+layout-png: $(BUILD)/layout/nowtune_core.gds
+	@mkdir -p $(RECORDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_png.py \
+	  -rd gds=$< -rd png=$(RECORDS)/core_layout.png
+
 # ---- everything from source ------------------------------------------------
 .PHONY: all test signoff check clean
 all: netlist $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \

@@ -29,11 +29,10 @@ $(BUILD)/spice/nowtune_core.spice: spice/nowtune_core.spice $(BUILD)/xschem/nowt
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# The reference of extract_match is the schematic core with its estimated
-# wire loads, under its own subcircuit names so it can sit beside the core
-# that signoff supplies.
-$(BUILD)/spice/nowtune_ref.spice: $(BUILD)/spice/nowtune_core.spice spice/nowtune.spice \
-    spice/wireload_core.spice
+# The reference of extract_match is the schematic core, under its own
+# subcircuit names so that it can sit beside the extracted core that signoff
+# supplies; the bench adds its estimated wire loads.
+$(BUILD)/spice/nowtune_ref.spice: $(BUILD)/spice/nowtune_core.spice spice/nowtune.spice
 	@mkdir -p $(@D)
 	cat $(BUILD)/spice/nowtune_core.spice spice/nowtune.spice \
 	  | sed -E 's/\b(nowtune|nowtune_core|nowtune_pair|nowtune_bank|nowtune_bank_unit|nowtune_var(_[a-z0-9_]+)?)\b/\1_ref/g' > $@
@@ -64,6 +63,16 @@ $(BUILD)/layout/nowtune_core.gds: layout/nowtune_core.tcl layout/finish_gds.py
 	@grep -q "nowtune_core bounding box" $(@D)/magic.log || { tail -20 $(@D)/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $(@D)/nowtune_core.raw.gds $@ nowtune_core
 
+# Magic's extraction with the fingers and resistor segments merged, which
+# the benches simulate in its place
+.PHONY: extraction
+extraction: $(BUILD)/extracted/nowtune_core.reduced.spice
+
+$(BUILD)/extracted/nowtune_core.reduced.spice: $(BUILD)/layout/nowtune_core.gds \
+    $(BUILD)/spice/nowtune_core.spice layout/reduce_extraction.py
+	signoff extract signoff/nowtune_core.toml nowtune_core
+	$(PYTHON) layout/reduce_extraction.py $(BUILD)/extracted/nowtune_core.spice $@
+
 .PHONY: layout-png
 layout-png: $(BUILD)/layout/nowtune_core.gds
 	@mkdir -p $(RECORDS)
@@ -72,7 +81,7 @@ layout-png: $(BUILD)/layout/nowtune_core.gds
 
 # ---- everything from source ------------------------------------------------
 .PHONY: all test signoff check clean
-all: netlist $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \
+all: netlist layout extraction $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \
     $(BUILD)/cosim/count_probe.vvp
 
 test: all

@@ -18,7 +18,7 @@ vsrcn  srcn 0 dc {vcm} ac 0.5 180 sin({vcm} {-amp_mv/4000} {freq_mhz*1e6})
 rsrcp  srcp inp 100
 rsrcn  srcn inn 100
 
-xdut   inp inn outp outn vdd vss ibias nowtune_buf
+xdut   inp inn outp outn vdd vss ibias vdd nowtune_buf
 
 * ---- loads ------------------------------------------------------------------
 cpresp outp vss 40f

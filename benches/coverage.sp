@@ -14,22 +14,22 @@ set wr_singlescale
 set wr_vecnames
 
 * band edges
-* f(Vtune) keeps one slope sign at every code and corner (row slope_sign of
-* the kvco bench), so the band ends are code 63 at 0 V and code 0 at 1.2 V.
+* f falls as Vtune rises at every code and corner (row slope_sign of the kvco
+* bench), so the band ends are code 63 at 1.2 V and code 0 at 0 V.
 alterparam bank_code = 63
-alterparam tune_v = 0.00
-reset
-save xdut.tp xdut.tn
-tran 10p 30n
-let vd = v(xdut.tp) - v(xdut.tn)
-wrdata w_c63_v0.00.wrdata vd
-
-alterparam bank_code = 0
 alterparam tune_v = 1.20
 reset
 save xdut.tp xdut.tn
 tran 10p 30n
 let vd = v(xdut.tp) - v(xdut.tn)
-wrdata w_c0_v1.20.wrdata vd
+wrdata w_c63_v1.20.wrdata vd
+
+alterparam bank_code = 0
+alterparam tune_v = 0.00
+reset
+save xdut.tp xdut.tn
+tran 10p 30n
+let vd = v(xdut.tp) - v(xdut.tn)
+wrdata w_c0_v0.00.wrdata vd
 .endc
 .end

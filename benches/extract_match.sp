@@ -2,9 +2,9 @@
 * ---------------------------------------------------------------------------
 * extract_match.sp : frequency of the core netlist against the reference
 * ---------------------------------------------------------------------------
-* xdut takes the core netlist that signoff supplies (extracted once the core
-* is drawn). xref is the schematic with estimated wire loads, built by the
-* Makefile under other subcircuit names. Both share supplies and controls.
+* xdut takes the extracted core that signoff supplies. xref is the schematic
+* core under other subcircuit names, built by the Makefile, with the core's
+* estimated wire loads on its tank nodes. Both share supplies and controls.
 .include benches/common/macro.spice
 .include benches/common/controls.spice
 .include benches/common/code.spice
@@ -13,7 +13,9 @@
 .include benches/common/kick.spice
 ikick_ref xref.tn xref.tp dc 0 pulse(0 50m 0 20p 20p 60p 1)
 
-xref vdd 0 ibias_ref en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p_ref lo_n_ref fdiv_ref nowtune_ref
+xref vdd 0 ibias_ref en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p_ref lo_n_ref fdiv_ref vpark_ref
++ nowtune_ref
+xwire_ref xref.tp xref.tn xref.ct 0 nowtune_wireload_core
 ibias_ref bsup ibias_ref 50u
 clo_p_ref lo_p_ref 0 100f
 clo_n_ref lo_n_ref 0 100f

@@ -32,9 +32,9 @@ foreach legs 1 2
   end
   foreach end 0 63
     alterparam bank_code = $end
-    set vt = "1.20"
+    set vt = "0.00"
     if $end = 63
-      set vt = "0.00"
+      set vt = "1.20"
     end
     alterparam tune_v = $vt
     reset

@@ -38,7 +38,7 @@ rb0   b0_s   b0   1k
 rtun  vtune_s vtune 1k
 
 * tank
-xcore tp tn ct vtune mode b5 b4 b3 b2 b1 b0 en1 en0 ibias ibuf idiv vdd 0 nowtune_core
+xcore tp tn ct vtune mode b5 b4 b3 b2 b1 b0 en1 en0 ibias ibuf idiv vdd 0 vpark nowtune_core
 xcoil tp tn ct 0 nowtune_coil
 xwire tp tn ct 0 nowtune_wireload_core
 cbuf_p tp 0 60f

@@ -43,8 +43,8 @@ def code_label(code, vtune, mode="w"):
 # Tuning
 # ============================================================================
 
-# f(Vtune) keeps one slope sign (row slope_sign), so the band ends lie here
-COVERAGE_POINTS = [(63, 0.0), (0, 1.2)]
+# f falls as Vtune rises at every code (row slope_sign), so the band ends lie here
+COVERAGE_POINTS = [(63, 1.2), (0, 0.0)]
 
 
 def coverage(folder):
@@ -105,22 +105,22 @@ def kvco(folder):
     emit("kvco_narrow_mhz_per_v", gains["n"] / 1e6)
     emit("kvco_ratio", gains["n"] / gains["w"])
 
-    changes, halves = 0, {}
+    changes = 0
     for code in SLOPE_CODES:
         curve = [tank_frequency(folder, code_label(code, v)) for v in SLOPE_VTUNES]
         for vtune, value in zip(SLOPE_VTUNES, curve):
             emit(f"f_{code_label(code, vtune)}_ghz", value / 1e9)
         changes += slope_sign_changes(curve)
-        by_vtune = dict(zip(SLOPE_VTUNES, curve))
-        halves[f"c{code}_low"] = abs(by_vtune[0.6] - by_vtune[0.4])
-        halves[f"c{code}_high"] = abs(by_vtune[0.8] - by_vtune[0.6])
     emit("slope_sign_changes", changes)
-    emit("half_window_min_mhz", waveform.worst(halves, "min")[1] / 1e6)
 
 
-HANDOVER_CODES = (0, 63)
-HANDOVER_LOCKS = (0.4, 0.8)
-HANDOVER_CURVE = (0.0, 0.3, 0.6, 0.9, 1.2)
+HANDOVER_CODES = (0, 32, 63)
+STEP_PAIRS = ((0, 1), (31, 32), (62, 63))
+WINDOW_POINTS = ("low", "park", "high")
+NARROW_POINTS = (("v0.00", 0.0), ("park", None), ("v1.20", 1.2))
+AIM_COUNTS = 1.5
+ONE_COUNT_HZ = 4 * 50e6 / 128     # one count of a 128-cycle window, at the tank
+PARK_TOLERANCE_V = 0.005
 
 
 def narrow_vtune(curve, target):
@@ -136,21 +136,65 @@ def narrow_vtune(curve, target):
     return float(np.interp(target, values, vtunes))
 
 
+def park_point(folder, label):
+    """Frequency, park voltage at the operating point, its shift while running, and Vtune."""
+    columns = load(folder, label)
+    time = waveform.column(columns, "time")
+    frequency = waveform.frequency(time, waveform.column(columns, "vd"), start=SETTLED_NS * 1e-9)
+    level = waveform.column(columns, "park_level")
+    shift = float(np.mean(level[time >= SETTLED_NS * 1e-9])) - float(level[0])
+    tune = float(waveform.column(columns, "tune_level")[-1])
+    return frequency, float(level[0]), shift, tune
+
+
 def handover(folder):
-    margins = {}
+    wide, narrow, parks = {}, {}, {}
     for code in HANDOVER_CODES:
-        curve = [(v, tank_frequency(folder, code_label(code, v, "n"))) for v in HANDOVER_CURVE]
-        low = min(value for _, value in curve)
-        high = max(value for _, value in curve)
-        for lock in HANDOVER_LOCKS:
-            target = tank_frequency(folder, code_label(code, lock))
+        for point in WINDOW_POINTS:
+            wide[code, point] = park_point(folder, f"w_c{code}_{point}")
+        for point, _ in NARROW_POINTS:
+            narrow[code, point] = park_point(folder, f"n_c{code}_{point}")
+    for pair in STEP_PAIRS:
+        for code in pair:
+            if (code, "park") not in wide:
+                wide[code, "park"] = park_point(folder, f"w_c{code}_park")
+    shifts = {}
+    for mode, points in (("w", wide), ("n", narrow)):
+        for (code, point), (_, park, shift, tune) in points.items():
+            parks[mode, code, point] = park
+            shifts[f"{mode}_c{code}_{point}"] = abs(shift)
+            if point == "park" and abs(tune - park) > PARK_TOLERANCE_V:
+                raise MeasureError(f"code {code}: Vtune {tune:.4f} V is not the park voltage {park:.4f} V")
+
+    steps = {f"{a}_{b}": abs(wide[b, "park"][0] - wide[a, "park"][0]) for a, b in STEP_PAIRS}
+    need = waveform.worst(steps, "max")[1] / 2 + AIM_COUNTS * ONE_COUNT_HZ
+    emit("park_v", float(np.mean(list(parks.values()))))
+    emit("park_shift_mv", waveform.worst(shifts, "max")[1] * 1e3)
+    for name, value in steps.items():
+        emit(f"step_{name}_mhz", value / 1e6)
+    emit("need_mhz", need / 1e6)
+
+    halves, reach = {}, {}
+    for code in HANDOVER_CODES:
+        low, centre, high = (wide[code, point][0] for point in WINDOW_POINTS)
+        halves[f"c{code}_low"] = abs(centre - low) - need
+        halves[f"c{code}_high"] = abs(high - centre) - need
+        park = parks["n", code, "park"]
+        curve = [(park if vtune is None else vtune, narrow[code, point][0])
+                 for point, vtune in NARROW_POINTS]
+        lowest = min(value for _, value in curve)
+        highest = max(value for _, value in curve)
+        reach[f"c{code}"] = min(centre - need - lowest, highest - centre - need)
+        emit(f"half_c{code}_low_mhz", abs(centre - low) / 1e6)
+        emit(f"half_c{code}_high_mhz", abs(high - centre) / 1e6)
+        emit(f"reach_c{code}_mhz", reach[f"c{code}"] / 1e6)
+        emit(f"jump_c{code}_mhz", (narrow[code, "park"][0] - centre) / 1e6)
+        for side, target in (("below", centre - need), ("above", centre + need)):
             vtune = narrow_vtune(curve, target)
-            label = f"c{code}_v{round(lock * 100):03d}"
             if vtune is not None:
-                emit(f"vn_{label}_v", vtune)
-            margins[label] = min(target - low, high - target)
-            emit(f"reach_{label}_mhz", margins[label] / 1e6)
-    emit("reach_margin_mhz", waveform.worst(margins, "min")[1] / 1e6)
+                emit(f"vn_c{code}_{side}_v", vtune)
+    emit("half_window_margin_mhz", waveform.worst(halves, "min")[1] / 1e6)
+    emit("reach_margin_mhz", waveform.worst(reach, "min")[1] / 1e6)
 
 
 # ============================================================================
@@ -159,7 +203,7 @@ def handover(folder):
 
 # the band's highest and lowest frequency at both enable levels
 PRESCALER_POINTS = [(enable, code, vtune) for enable in ("e11", "e01")
-                    for code, vtune in ((0, 1.2), (63, 0.0))]
+                    for code, vtune in ((0, 0.0), (63, 1.2))]
 PERIODS = 16
 
 
@@ -225,7 +269,7 @@ def supply(folder):
 
 # one count of a 128-cycle window of the 50 MHz reference, in oscillator Hz
 COUNT_HZ = 4 * 50e6 / 128
-WINDOW_NS = 40.0
+STEP_WINDOW_NS = 40.0     # frequency window after the code step
 
 
 def codestep(folder):
@@ -233,10 +277,10 @@ def codestep(folder):
     columns = load(folder, "step")
     time = waveform.column(columns, "time")
     start = float(waveform.column(columns, "window_ns")[-1]) * 1e-9
-    if not time[0] < start <= time[-1] - WINDOW_NS * 1e-9 + 1e-12:
+    if not time[0] < start <= time[-1] - STEP_WINDOW_NS * 1e-9 + 1e-12:
         raise MeasureError(f"window at {start * 1e9:.1f} ns lies outside the run")
     stepped = waveform.frequency(time, waveform.column(columns, "vd"), start=start,
-                                 stop=start + WINDOW_NS * 1e-9)
+                                 stop=start + STEP_WINDOW_NS * 1e-9)
     at_window = time >= start
     emit("f_settled_ghz", settled / 1e9)
     emit("f_window_ghz", stepped / 1e9)

@@ -100,7 +100,6 @@ def test_kvco_ratio_and_slope(tmp_path, capsys):
     assert found["kvco_wide_mhz_per_v"] == pytest.approx(50.0, rel=1e-3)
     assert found["kvco_ratio"] == pytest.approx(0.4, rel=1e-3)
     assert found["slope_sign_changes"] == 0
-    assert found["half_window_min_mhz"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_kvco_ratio_keeps_sign_and_sees_a_fold(tmp_path, capsys):
@@ -129,7 +128,7 @@ def write_prescaler(folder, label, vlo, fdiv, tail=0.30, vdsat=0.10):
 @pytest.mark.parametrize("divide,expected", [(4, 4.0), (2, 2.0)])
 def test_prescaler_ratio_and_swing(tmp_path, capsys, divide, expected):
     for enable, code, vtune in figures.PRESCALER_POINTS:
-        amplitude = 0.2 if (enable, code, vtune) == ("e01", 63, 0.0) else 0.3
+        amplitude = 0.2 if (enable, code, vtune) == ("e01", 63, 1.2) else 0.3
         label = f"{enable}_{figures.code_label(code, vtune)}"
         write_prescaler(tmp_path, label, tone(1.6e9, amplitude, 80e-9), square(1.6e9 / divide))
     figures.prescaler(tmp_path)
@@ -311,32 +310,99 @@ def test_cli_refuses_unknown_bench():
 
 # ---- handover and phase noise -------------------------------------------------------
 
-def handover_points(folder, narrow_gain):
+BASES_MHZ = {0: 1700.0, 1: 1697.0, 31: 1605.0, 32: 1600.0, 62: 1504.0, 63: 1500.0}
+
+
+def write_park_point(folder, label, frequency, park, tune):
+    vd = tone(frequency, stop=40e-9)
+    write(folder, label, vd=vd, park_level=np.full(len(vd), park), tune_level=np.full(len(vd), tune))
+
+
+def handover_points(folder, narrow_gain, park=0.55, bases=None, wide_gains=None):
+    """Wide gain -50 MHz/V unless given per code, narrow gain as given."""
+    bases = {**BASES_MHZ, **(bases or {})}
+    wide_gains = wide_gains or {}
     for code in figures.HANDOVER_CODES:
-        centre = 1.6e9 - code * 1e6
-        for lock in figures.HANDOVER_LOCKS:
-            write(folder, figures.code_label(code, lock), vd=tone(centre + 50e6 * (lock - 0.6)))
-        for vtune in figures.HANDOVER_CURVE:
-            write(folder, figures.code_label(code, vtune, "n"),
-                  vd=tone(centre + narrow_gain * (vtune - 0.6)))
+        gain = wide_gains.get(code, -50e6)
+        for point, offset in (("low", -0.2), ("park", 0.0), ("high", 0.2)):
+            write_park_point(folder, f"w_c{code}_{point}", bases[code] * 1e6 + gain * offset,
+                             park, park + offset)
+        for point, vtune in (("v0.00", 0.0), ("park", park), ("v1.20", 1.2)):
+            write_park_point(folder, f"n_c{code}_{point}",
+                             bases[code] * 1e6 + narrow_gain * (vtune - park), park, vtune)
+    for code in (1, 31, 62):
+        write_park_point(folder, f"w_c{code}_park", bases[code] * 1e6, park, park)
 
 
-def test_handover_reach(tmp_path, capsys):
-    handover_points(tmp_path, 20e6)
+# steps 3, 5 and 4 MHz: need = 5 / 2 + 1.5 x 1.5625 = 4.84375 MHz
+NEED_MHZ = 4.84375
+
+
+def test_handover_half_window_and_reach(tmp_path, capsys):
+    handover_points(tmp_path, -20e6)
     figures.handover(tmp_path)
     found = figures_of(capsys)
-    # the locks sit 10 MHz from the centre and the narrow curve reaches 12 MHz
-    assert found["reach_margin_mhz"] == pytest.approx(2.0, abs=0.01)
-    assert found["vn_c0_v080_v"] == pytest.approx(1.1, abs=1e-3)
-    assert found["vn_c0_v040_v"] == pytest.approx(0.1, abs=1e-3)
+    assert found["need_mhz"] == pytest.approx(NEED_MHZ, abs=1e-3)
+    assert found["park_v"] == pytest.approx(0.55, abs=1e-6)
+    # each half moves 10 MHz; the narrow curve reaches 11 MHz down and 13 MHz up
+    assert found["half_window_margin_mhz"] == pytest.approx(10.0 - NEED_MHZ, abs=1e-3)
+    assert found["reach_margin_mhz"] == pytest.approx(11.0 - NEED_MHZ, abs=1e-3)
+    assert found["jump_c32_mhz"] == pytest.approx(0.0, abs=1e-3)
+    assert found["vn_c32_above_v"] == pytest.approx(0.55 - NEED_MHZ / 20, abs=1e-3)
+
+
+@pytest.mark.parametrize("bases,need", [({1: 1692.0}, 4.0 + 2.34375), ({62: 1507.0}, 3.5 + 2.34375)])
+def test_handover_largest_step_in_any_pair(tmp_path, capsys, bases, need):
+    handover_points(tmp_path, -20e6, bases=bases)
+    figures.handover(tmp_path)
+    assert figures_of(capsys)["need_mhz"] == pytest.approx(need, abs=1e-3)
+
+
+@pytest.mark.parametrize("weak_code", [0, 63])
+def test_handover_least_half_window_in_both_orders(tmp_path, capsys, weak_code):
+    handover_points(tmp_path, -20e6, wide_gains={weak_code: -20e6})
+    figures.handover(tmp_path)
+    assert figures_of(capsys)["half_window_margin_mhz"] == pytest.approx(4.0 - NEED_MHZ, abs=1e-3)
 
 
 def test_handover_out_of_reach_is_negative(tmp_path, capsys):
-    handover_points(tmp_path, -10e6)
+    handover_points(tmp_path, -3e6)
     figures.handover(tmp_path)
     found = figures_of(capsys)
-    assert found["reach_margin_mhz"] == pytest.approx(-4.0, abs=0.01)
-    assert "vn_c0_v080_v" not in found
+    # the narrow curve reaches only 1.65 MHz below and 1.95 MHz above
+    assert found["reach_margin_mhz"] == pytest.approx(1.65 - NEED_MHZ, abs=1e-3)
+    assert "vn_c32_below_v" not in found
+
+
+def test_handover_park_shift_while_running(tmp_path, capsys):
+    handover_points(tmp_path, -20e6)
+    vd = tone(1.6e9, stop=40e-9)
+    park = np.where(np.arange(len(vd)) * STEP < 5e-9, 0.55, 0.51)
+    park[0] = 0.55
+    write(tmp_path, "n_c32_park", vd=vd, park_level=park, tune_level=np.full(len(vd), 0.55))
+    figures.handover(tmp_path)
+    assert figures_of(capsys)["park_shift_mv"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_handover_vtune_away_from_park_fails(tmp_path):
+    handover_points(tmp_path, -20e6)
+    write_park_point(tmp_path, "w_c32_park", 1600e6, 0.55, 0.60)
+    with pytest.raises(MeasureError):
+        figures.handover(tmp_path)
+
+
+def test_handover_missing_step_point_fails(tmp_path):
+    handover_points(tmp_path, -20e6)
+    (tmp_path / "w_c31_park.wrdata").unlink()
+    with pytest.raises(MeasureError):
+        figures.handover(tmp_path)
+
+
+def test_handover_point_without_park_column_fails(tmp_path):
+    handover_points(tmp_path, -20e6)
+    write(tmp_path, "n_c0_v1.20", vd=tone(1.69e9, stop=40e-9))
+    with pytest.raises(MeasureError):
+        figures.handover(tmp_path)
 
 
 def test_phase_noise_known_answer():

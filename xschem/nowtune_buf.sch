@@ -14,6 +14,16 @@ C {opin.sym} 80 -80 0 1 {name=p3 lab=outn}
 C {iopin.sym} -560 -380 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -560 200 0 1 {name=p5 lab=vss}
 C {iopin.sym} 20 -140 0 0 {name=p6 lab=ibias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -330 0 0 {name=MPOFF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {pulls the mirror gates to vdd at en0 = 0: off current} 240 -350 0 0 0.2 0.2 {layer=4}
+C {ipin.sym} -560 -330 0 0 {name=p7 lab=en0}
+C {lab_pin.sym} 20 -330 0 0 {name=l3 lab=en0}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -260 0 0 {name=MPIN
 l=0.5u
 w=4u
@@ -109,7 +119,8 @@ N 210 -290 200 -290 {}
 N 200 -290 200 -380 {}
 N -560 -380 -200 -380 {}
 N -200 -380 0 -380 {}
-N 0 -380 200 -380 {}
+N 0 -380 100 -380 {}
+N 100 -380 200 -380 {}
 N -160 -260 -100 -260 {}
 N -100 -260 -40 -260 {}
 N 0 -230 0 -180 {}
@@ -148,3 +159,9 @@ N -560 200 -320 200 {}
 N -320 200 -200 200 {}
 N -200 200 200 200 {}
 N 200 200 320 200 {}
+N 100 -380 100 -360 {}
+N 100 -330 110 -330 {}
+N 110 -330 110 -360 {}
+N 110 -360 100 -360 {}
+N 100 -300 100 -260 {}
+N 20 -330 60 -330 {}

@@ -7,10 +7,10 @@ V {}
 S {}
 E {}
 L 4 -60 -50 60 -50 {}
-L 4 -60 70 60 70 {}
-L 4 -60 -50 -60 70 {}
-L 4 60 -50 60 70 {}
-T {@symname} -55 75 0 0 0.2 0.2 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -50 -60 90 {}
+L 4 60 -50 60 90 {}
+T {@symname} -55 95 0 0 0.2 0.2 {}
 T {@name} -55 -75 0 0 0.2 0.2 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
 L 4 -80 -30 -60 -30 {}
@@ -33,3 +33,6 @@ T {vss} 55 24 0 1 0.2 0.2 {}
 B 5 77.5 47.5 82.5 52.5 {name=ibias dir=inout}
 L 4 60 50 80 50 {}
 T {ibias} 55 44 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=en0 dir=in}
+L 4 60 70 80 70 {}
+T {en0} 55 64 0 1 0.2 0.2 {}

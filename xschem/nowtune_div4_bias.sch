@@ -29,6 +29,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_wire.sym} -500 60 0 1 {name=l1 lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -310 0 0 {name=MPOFF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {pulls the mirror gates to vdd at en = 0: off current} -470 -400 0 0 0.2 0.2 {layer=4}
+C {lab_pin.sym} -420 -310 0 0 {name=l6 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -200 0 0 {name=MPIN
 l=0.5u
 w=12u
@@ -232,7 +241,8 @@ N 770 120 770 150 {}
 N 770 150 760 150 {}
 N 760 150 760 260 {}
 N -700 -340 -500 -340 {}
-N -500 -340 -200 -340 {}
+N -500 -340 -360 -340 {}
+N -360 -340 -200 -340 {}
 N -200 -340 0 -340 {}
 N 0 -340 400 -340 {}
 N 400 -340 760 -340 {}
@@ -243,3 +253,7 @@ N 0 260 150 260 {}
 N 150 260 400 260 {}
 N 400 260 560 260 {}
 N 560 260 760 260 {}
+N -360 -280 -240 -280 {}
+N -360 -310 -350 -310 {}
+N -350 -310 -350 -340 {}
+N -420 -310 -400 -310 {}

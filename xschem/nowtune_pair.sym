@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -10 120 -10 {}
-L 4 -120 220 120 220 {}
-L 4 -120 -10 -120 220 {}
-L 4 120 -10 120 220 {}
+L 4 -120 240 120 240 {}
+L 4 -120 -10 -120 240 {}
+L 4 120 -10 120 240 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=vdd dir=inout}
 L 4 -140 10 -120 10 {}
 T {vdd} -115 4 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {ibuf} -115 164 0 0 0.2 0.2 {}
 B 5 -142.5 187.5 -137.5 192.5 {name=idiv dir=inout}
 L 4 -140 190 -120 190 {}
 T {idiv} -115 184 0 0 0.2 0.2 {}
-T {@symname} -60 225 0 0 0.25 0.25 {}
+B 5 -142.5 207.5 -137.5 212.5 {name=ivar dir=inout}
+L 4 -140 210 -120 210 {}
+T {ivar} -115 204 0 0 0.2 0.2 {}
+T {@symname} -60 245 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}

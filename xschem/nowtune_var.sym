@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -10 120 -10 {}
-L 4 -120 140 120 140 {}
-L 4 -120 -10 -120 140 {}
-L 4 120 -10 120 140 {}
+L 4 -120 170 120 170 {}
+L 4 -120 -10 -120 170 {}
+L 4 120 -10 120 170 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=tp dir=inout}
 L 4 -140 10 -120 10 {}
 T {tp} -115 4 0 0 0.2 0.2 {}
@@ -23,11 +23,17 @@ T {vtune} -115 44 0 0 0.2 0.2 {}
 B 5 -142.5 67.5 -137.5 72.5 {name=mode dir=inout}
 L 4 -140 70 -120 70 {}
 T {mode} -115 64 0 0 0.2 0.2 {}
-B 5 -142.5 87.5 -137.5 92.5 {name=vdd dir=inout}
+B 5 -142.5 87.5 -137.5 92.5 {name=vpark dir=inout}
 L 4 -140 90 -120 90 {}
-T {vdd} -115 84 0 0 0.2 0.2 {}
-B 5 -142.5 107.5 -137.5 112.5 {name=vss dir=inout}
+T {vpark} -115 84 0 0 0.2 0.2 {}
+B 5 -142.5 107.5 -137.5 112.5 {name=ivar dir=inout}
 L 4 -140 110 -120 110 {}
-T {vss} -115 104 0 0 0.2 0.2 {}
-T {@symname} -60 145 0 0 0.25 0.25 {}
+T {ivar} -115 104 0 0 0.2 0.2 {}
+B 5 -142.5 127.5 -137.5 132.5 {name=vdd dir=inout}
+L 4 -140 130 -120 130 {}
+T {vdd} -115 124 0 0 0.2 0.2 {}
+B 5 -142.5 147.5 -137.5 152.5 {name=vss dir=inout}
+L 4 -140 150 -120 150 {}
+T {vss} -115 144 0 0 0.2 0.2 {}
+T {@symname} -60 175 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}

@@ -14,7 +14,7 @@ vdd      vdd  0 {vdd}
 vbias    bsup 0 {vdd}
 ibias    bsup ibias 50u
 
-xdut vdd 0 ibias en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p lo_n fdiv nowtune
+xdut vdd 0 ibias en1 en0 vtune mode b5 b4 b3 b2 b1 b0 lo_p lo_n fdiv vpark nowtune
 
 * user load on the buffer outputs
 clo_p lo_p 0 100f

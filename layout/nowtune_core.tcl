@@ -49,8 +49,8 @@ set device_table {
     bank_ref_en        sg13_lv_nmos   {w 4    l 0.13 ng 2}      1
     bank_ref_mim       cap_cmim       {w 10   l 10}             1
     var_couple         cap_cmim       {w 36   l 36}             1
-    var_narrow         sg13_lv_nmos   {w 144  l 0.5  ng 36}     1
-    var_wide           sg13_lv_nmos   {w 184  l 0.5  ng 46}     1
+    var_narrow         sg13_lv_nmos   {w 156  l 0.5  ng 39}     1
+    var_wide           sg13_lv_nmos   {w 200  l 0.5  ng 50}     1
     var_bias_res       rppd           {w 1    l 9.4}            4
     var_tune_n         sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
     var_tune_p         sg13_lv_pmos   {w 4    l 0.13 ng 1}      1
@@ -61,7 +61,7 @@ set device_table {
     var_park_source    sg13_lv_pmos   {w 16   l 1    ng 4}      1
     var_reference      sg13_lv_pmos   {w 20   l 1    ng 5}      1
     var_feed           sg13_lv_pmos   {w 64   l 1    ng 16}     1
-    var_replica        sg13_lv_nmos   {w 24   l 0.5  ng 6}      1
+    var_replica        sg13_lv_nmos   {w 28   l 0.5  ng 7}      1
     var_sink_reference sg13_lv_nmos   {w 80   l 1    ng 16}     1
     var_sink_replica   sg13_lv_nmos   {w 80   l 1    ng 16}     1
     var_park_res       rppd           {w 0.5  l 60}             10
@@ -1007,9 +1007,12 @@ proc draw_var {} {
     rect metal4 [expr {$tab_x + 0.9}] [expr {$tab_y - 0.16}] [expr {$tab_x + 1.5}] [expr {$tab_y + 0.16}]
     via via3 [expr {$tab_x + 1.5}] $tab_y 0.22
     riser [expr {$tab_x + 1.5}] $tab_y $lower vpark
+    # The bottom plate's Metal4 drop stays below the upper channel, whose
+    # tracks reach past the wide varactors under the MIM's right edge.
     set edge [expr {$park_mim_x + $park_half - 0.3}]
-    via via4 $edge [expr {$park_mim_y - 2.0}] 0.22
-    rect metal4 [expr {$edge - 0.16}] 84.0 [expr {$edge + 0.16}] [expr {$park_mim_y - 2.0}]
+    set drop_y [expr {$var_bottom + 1.5}]
+    via via4 $edge $drop_y 0.22
+    rect metal4 [expr {$edge - 0.16}] 84.0 [expr {$edge + 0.16}] $drop_y
     rect metal4 74.5 84.0 $edge 84.32
 
     # Bias MIM in the right column under the tn centring MIM, its top plate

@@ -110,7 +110,7 @@ MODE    ?= wide
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
-.PHONY: tank kvco length crossings
+.PHONY: tank kvco length crossings backcalc
 tank: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
@@ -150,3 +150,15 @@ crossings: all
 	    || failed="$$failed startup@$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings that printed no figure:$$failed"; exit 1; fi
+
+# tank capacitance from 1/f^2 against code: extracted core, schematic core
+# and Magic's wiring capacitance on tp and tn
+BACKCALC := $(BUILD)/backcalc
+backcalc: all
+	@[ "$(CORNER)" = tt ] || { echo "backcalc runs at CORNER=tt only, not $(CORNER)"; exit 2; }
+	@[ -s $(BUILD)/extracted/nowtune_core.spice ] || { echo "no extraction of the core; run make extraction"; exit 1; }
+	signoff sim sweeps/sweeps.toml backcalc --corner tt --out $(BACKCALC)/extracted
+	signoff sim sweeps/sweeps.toml backcalc --corner tt --schematic --out $(BACKCALC)/schematic
+	@mkdir -p $(RECORDS)
+	$(PYTHON) -m meas.backcalc tt $(BACKCALC)/extracted/spec/backcalc/tt \
+	  $(BACKCALC)/schematic/spec/backcalc/tt $(BUILD)/extracted/nowtune_core.spice $(RECORDS)/backcalc_tt

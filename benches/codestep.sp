@@ -9,7 +9,7 @@
 
 * The search's wait after a code step, in 20 ns reference cycles; it must
 * equal SETTLE_CODE of the band-select logic.
-.param settle_code   = 16
+.param settle_code   = 28
 .param ref_period_ns = 20
 
 * the window's start in ns, written beside the waveform for the measurement
@@ -38,19 +38,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* settled code 16, the step's far end held from the operating point
-alterparam step_at = 0
-reset
-save xdut.tp xdut.tn
-tran 10p 30n
-let vd = v(xdut.tp) - v(xdut.tn)
-wrdata settled.wrdata vd
-
-* code 32, stepped to 16, then the search's wait and one window
+* code 32, stepped to 16, then the search's wait and one window. The run
+* goes on to 960 ns, where the off lines and the line reference have
+* settled, and its last 40 ns give the settled frequency: a point started
+* from the operating point at code 16 reads 2.6 counts high after 30 ns,
+* because the reference sags from 0.73 to 0.65 V over 700 ns once the tank
+* swings.
 alterparam step_at = 20
 reset
 save xdut.tp xdut.tn xdut.xcore.xbank.line5 xdut.xcore.xbank.ref window_at
-tran 10p 380n
+tran 10p 960n
 let vd = v(xdut.tp) - v(xdut.tn)
 let line5 = v(xdut.xcore.xbank.line5)
 let ref = v(xdut.xcore.xbank.ref)

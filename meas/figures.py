@@ -273,14 +273,15 @@ STEP_WINDOW_NS = 40.0     # frequency window after the code step
 
 
 def codestep(folder):
-    settled = tank_frequency(folder, "settled")
     columns = load(folder, "step")
     time = waveform.column(columns, "time")
+    vd = waveform.column(columns, "vd")
+    window = STEP_WINDOW_NS * 1e-9
     start = float(waveform.column(columns, "window_ns")[-1]) * 1e-9
-    if not time[0] < start <= time[-1] - STEP_WINDOW_NS * 1e-9 + 1e-12:
-        raise MeasureError(f"window at {start * 1e9:.1f} ns lies outside the run")
-    stepped = waveform.frequency(time, waveform.column(columns, "vd"), start=start,
-                                 stop=start + STEP_WINDOW_NS * 1e-9)
+    if not time[0] < start <= time[-1] - 2 * window + 1e-12:
+        raise MeasureError(f"window at {start * 1e9:.1f} ns leaves no settled span in the run")
+    stepped = waveform.frequency(time, vd, start=start, stop=start + window)
+    settled = waveform.frequency(time, vd, start=time[-1] - window)
     at_window = time >= start
     emit("f_settled_ghz", settled / 1e9)
     emit("f_window_ghz", stepped / 1e9)

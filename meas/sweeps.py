@@ -51,12 +51,12 @@ def tank(corner, source, stem):
     points = collect(source, corner)
     require(points, [("w", code, v) for code in range(64) for v in TANK_VTUNES])
     with open(f"{stem}.csv", "w") as handle:
-        handle.write(f"# make tank CORNER={corner}: wide mode, frequency in GHz, schematic core\n")
+        handle.write(f"# make tank CORNER={corner}: wide mode, frequency in GHz, extracted core\n")
         handle.write("code,f_vtune_0v0,f_vtune_0v6,f_vtune_1v2\n")
         for code in range(64):
             values = [points[("w", code, v)] / 1e9 for v in TANK_VTUNES]
             handle.write(f"{code}," + ",".join(f"{value:.5f}" for value in values) + "\n")
-    plot(stem, f"make tank CORNER={corner} (schematic core)", "bank code", "frequency (GHz)",
+    plot(stem, f"make tank CORNER={corner} (extracted core)", "bank code", "frequency (GHz)",
          [(f"Vtune {v:.1f} V", list(range(64)), [points[("w", c, v)] / 1e9 for c in range(64)])
           for v in TANK_VTUNES], band=True)
 
@@ -68,7 +68,7 @@ def kvco(corner, mode, source, stem):
     require(points, [(letter, code, v) for code in KVCO_CODES for v in vtunes])
     curves = []
     with open(f"{stem}.csv", "w") as handle:
-        handle.write(f"# make kvco MODE={mode} at {corner}: Kvco in MHz/V between 0.1 V steps, schematic core\n")
+        handle.write(f"# make kvco MODE={mode} at {corner}: Kvco in MHz/V between 0.1 V steps, extracted core\n")
         handle.write("vtune_mid," + ",".join(f"kvco_code_{code}" for code in KVCO_CODES) + "\n")
         gains = {}
         for code in KVCO_CODES:
@@ -78,7 +78,7 @@ def kvco(corner, mode, source, stem):
         for index, middle in enumerate(middles):
             handle.write(f"{middle:.2f}," + ",".join(f"{gains[c][index]:.2f}" for c in KVCO_CODES) + "\n")
         curves = [(f"code {code}", middles, gains[code]) for code in KVCO_CODES]
-    plot(stem, f"make kvco MODE={mode} at {corner} (schematic core)", "Vtune (V)", "Kvco (MHz/V)", curves)
+    plot(stem, f"make kvco MODE={mode} at {corner} (extracted core)", "Vtune (V)", "Kvco (MHz/V)", curves)
 
 
 SHORT_POINT_NS = (10.0, 30.0)

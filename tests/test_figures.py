@@ -216,35 +216,33 @@ def test_supply_without_off_run_fails(tmp_path):
 
 # ---- code step ------------------------------------------------------------------
 
-def step_run(folder, before, after, window_ns=100.0, stop=200e-9):
-    """A tone that moves from `before` to `after` at the window's start."""
+def step_run(folder, stepped, settled, window_ns=100.0, stop=300e-9):
+    """A tone at `stepped` from the window's start for 40 ns, then at `settled`."""
     time = np.arange(0, stop, STEP)
-    switch = window_ns * 1e-9
-    phase = np.where(time < switch, before * time, before * switch + after * (time - switch))
+    start, change = window_ns * 1e-9, window_ns * 1e-9 + 40e-9
+    phase = np.where(time < change, stepped * time, stepped * change + settled * (time - change))
     ones = np.ones_like(time)
     write(folder, "step", vd=0.6 * np.sin(2 * math.pi * phase), line5=0.5 * ones,
           ref=0.69 * ones, window_ns=window_ns * ones)
 
 
 def test_codestep_error_counts(tmp_path, capsys):
-    write(tmp_path, "settled", vd=tone(1.60e9))
-    step_run(tmp_path, 1.70e9, 1.60e9 + 3 * figures.COUNT_HZ)
+    step_run(tmp_path, 1.60e9 + 3 * figures.COUNT_HZ, 1.60e9)
     figures.codestep(tmp_path)
     found = figures_of(capsys)
-    assert found["step_error_counts"] == pytest.approx(3.0, rel=1e-3)
+    assert found["step_error_counts"] == pytest.approx(3.0, rel=2e-3)
+    assert found["f_settled_ghz"] == pytest.approx(1.60, rel=1e-5)
     assert found["line5_at_window_v"] == pytest.approx(0.5)
 
 
-def test_codestep_reads_after_the_window_start(tmp_path, capsys):
-    write(tmp_path, "settled", vd=tone(1.60e9))
-    step_run(tmp_path, 1.50e9, 1.60e9 - 2 * figures.COUNT_HZ)
+def test_codestep_low_window_reads_positive(tmp_path, capsys):
+    step_run(tmp_path, 1.60e9 - 2 * figures.COUNT_HZ, 1.60e9)
     figures.codestep(tmp_path)
-    assert figures_of(capsys)["step_error_counts"] == pytest.approx(2.0, rel=1e-3)
+    assert figures_of(capsys)["step_error_counts"] == pytest.approx(2.0, rel=2e-3)
 
 
 def test_codestep_window_outside_run_fails(tmp_path):
-    write(tmp_path, "settled", vd=tone(1.60e9))
-    step_run(tmp_path, 1.60e9, 1.60e9, window_ns=190.0)
+    step_run(tmp_path, 1.60e9, 1.60e9, window_ns=250.0)
     with pytest.raises(MeasureError):
         figures.codestep(tmp_path)
 

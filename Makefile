@@ -88,13 +88,15 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/nowtune_core.toml
 	signoff run signoff/nowtune.toml
 
 # The pending list is printed whatever the verdict, and the verdict's exit
 # status is kept.
 check: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run signoff/nowtune.toml || status=$$?; \
+	@status=0; signoff run signoff/nowtune_core.toml || status=$$?; \
+	  signoff run signoff/nowtune.toml || status=$$?; \
 	  echo "== supply pushing"; $(PYTHON) -m meas.pushing $(BUILD)/signoff/nowtune/spec/coverage || status=1; \
 	  echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -31,5 +31,22 @@ save xdut.tp xdut.tn
 tran 10p 30n
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata w_c0_v0.00.wrdata vd
+
+* code 32 at the hold level in both modes, for the supply pushing that
+* make check prints from the runs at 1.14 and 1.26 V
+alterparam bank_code = 32
+alterparam tune_v = 0.60
+foreach wide 1 0
+  alterparam wide = $wide
+  set mode = n
+  if $wide = 1
+    set mode = w
+  end
+  reset
+  save xdut.tp xdut.tn
+  tran 10p 30n
+  let vd = v(xdut.tp) - v(xdut.tn)
+  wrdata {$mode}_c32_v0.60.wrdata vd
+end
 .endc
 .end

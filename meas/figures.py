@@ -47,10 +47,16 @@ def code_label(code, vtune, mode="w"):
 COVERAGE_POINTS = [(63, 1.2), (0, 0.0)]
 
 
+# code 32 at the hold level in both modes, read across supplies by meas.pushing
+HOLD_POINTS = [code_label(32, 0.6, mode) for mode in ("w", "n")]
+
+
 def coverage(folder):
     found = {code_label(c, v): tank_frequency(folder, code_label(c, v)) for c, v in COVERAGE_POINTS}
     for label, value in found.items():
         emit(f"f_{label}_ghz", value / 1e9)
+    for label in HOLD_POINTS:
+        emit(f"f_{label}_ghz", tank_frequency(folder, label) / 1e9)
     emit("f_low_ghz", waveform.worst(found, "min")[1] / 1e9)
     emit("f_high_ghz", waveform.worst(found, "max")[1] / 1e9)
 

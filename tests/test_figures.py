@@ -43,10 +43,13 @@ def figures_of(capsys):
 def test_coverage_edges_in_both_orders(tmp_path, capsys, low_code):
     for code, vtune in figures.COVERAGE_POINTS:
         write(tmp_path, figures.code_label(code, vtune), vd=tone(1.36e9 if code == low_code else 1.80e9))
+    for label, frequency in zip(figures.HOLD_POINTS, (1.58e9, 1.57e9)):
+        write(tmp_path, label, vd=tone(frequency))
     figures.coverage(tmp_path)
     found = figures_of(capsys)
     assert found["f_low_ghz"] == pytest.approx(1.36, rel=1e-4)
     assert found["f_high_ghz"] == pytest.approx(1.80, rel=1e-4)
+    assert found["f_n_c32_v0.60_ghz"] == pytest.approx(1.57, rel=1e-4)
 
 
 def test_coverage_missing_point_fails(tmp_path):

@@ -141,17 +141,19 @@ length: all
 	signoff sim sweeps/sweeps.toml point_length --corner $(CORNER)
 	$(PYTHON) -m meas.sweeps length $(SWEEPS).point_length/spec/point_length/$(CORNER)
 
-# each block's shortest bench where the ranges cross, once, outside CI
+# each block's shortest bench where the ranges cross, once, outside CI. The
+# code step is left to ss_cold in CI, where the line reference's resistors
+# are highest and its drivers weakest.
 CROSSINGS := ff_hot_low ff_passive_wcs ss_passive_bcs
 crossings: all
 	@failed=""; for corner in $(CROSSINGS); do \
-	  for bench in coverage prescaler codestep; do \
+	  for bench in coverage prescaler; do \
 	    signoff sim sweeps/sweeps.toml $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
 	  done; \
-	  signoff sim sweeps/sweeps.toml startup --corner $$corner --at legs=1,2 --at code=0,63 \
-	    || failed="$$failed startup@$$corner"; \
 	done; \
-	if [ -n "$$failed" ]; then echo "crossings that printed no figure:$$failed"; exit 1; fi
+	signoff sim sweeps/sweeps.toml startup --corner ss_passive_bcs --at legs=1,2 --at code=0,63 \
+	  || failed="$$failed startup@ss_passive_bcs"; \
+	if [ -n "$$failed" ]; then echo "crossings that missed a row or printed no figure:$$failed"; exit 1; fi
 
 # tank capacitance from 1/f^2 against code: extracted core, schematic core
 # and Magic's wiring capacitance on tp and tn

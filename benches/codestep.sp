@@ -46,12 +46,10 @@ set wr_vecnames
 * swings.
 alterparam step_at = 20
 reset
-save xdut.tp xdut.tn xdut.xcore.xbank.line5 xdut.xcore.xbank.ref window_at
+save xdut.tp xdut.tn window_at
 tran 10p 960n
 let vd = v(xdut.tp) - v(xdut.tn)
-let line5 = v(xdut.xcore.xbank.line5)
-let ref = v(xdut.xcore.xbank.ref)
 let window_ns = v(window_at)
-wrdata step.wrdata vd line5 ref window_ns
+wrdata step.wrdata vd window_ns
 .endc
 .end

@@ -39,23 +39,24 @@ repository that covers it. No limit of the specification was eased.
      - risks band select
      - Each half of the 0.4 to 0.8 V window must move the frequency by half
        the largest code step plus 1.5 counts.
-     - ``kvco`` prints ``half_window_min_mhz``; the model's own row on the
-       half-window margin is pending with the model
+     - own row ``half_window`` at codes 0, 32 and 63, every corner; the same
+       margin at every code on the model is pending with the model
    * - DR3
      - Parking the wide segment at 0.6 V moves the frequency of a lock, and
        the narrow loop can need a Vtune outside 0 to 1.2 V.
      - breaks the hand-over
      - The search aims the wide-mode lock at 0.4 to 0.8 V, and the narrow
        segment is sized to reach those frequencies.
-     - ``handover`` bench and its own row ``handover_reach`` at ss_cold and
-       ff_hot
+     - ``handover`` bench and its own row ``handover_reach`` at tt, ss_cold
+       and ff_hot
    * - DR4
      - Switched-off bank nodes pulled to vdd follow the tank swing and peak
        near 1.7 V at ff_hot.
      - oxide reliability
      - Off nodes biased at about 0.7 V from kit resistors, on nodes at vss.
      - ``devvolt`` bench and its own row ``device_voltage`` (at most 1.5 V at
-       ff_hot, codes 0 and 63, every MOS device)
+       every corner, codes 0 and 63, Vtune 0 and 1.2 V, both modes, every MOS
+       device)
    * - DR5
      - An NMOS follower puts the prescaler's input common mode below what its
        clock pair and tail need, so the first latch's tail leaves saturation.
@@ -105,16 +106,17 @@ was done. Cases that depend on parts not built yet stand in the pending list.
      - breaks the hand-over
      - The formula is corrected here. The narrow segment's reach is measured
        on transistors against wide-mode locks at 0.4 and 0.8 V.
-     - ``handover`` bench (own row ``handover_reach``), not met on the
-       schematic (-9.2 MHz at ss_cold, -7.9 MHz at ff_hot) and pending; the
-       same check at every code on the model is pending
+     - own row ``handover_reach`` at codes 0, 32 and 63, every corner,
+       restated against the wide-mode frequency at vpark plus and minus half
+       the largest code step and 1.5 counts; the same check at every code on
+       the model is pending
    * - R2
      - Band select has no wait after start, so a search started together
        with enable counts a window while the oscillator is still starting.
      - finishes on a wrong code
-     - The logic waits 128 reference cycles (2.56 us) after start and 4 after
-       each code step, and holds hold_vtune from start. The user's loop
-       filter must settle to 0.6 V within that wait.
+     - The logic waits 128 reference cycles (2.56 us) after start and 28
+       after each code step, and holds hold_vtune from start. The user's loop
+       filter must settle to vpark within that wait.
      - ``rtl/nowtune_bandsel.sv``; the logic bench with start and enable
        together is pending
    * - R3
@@ -164,8 +166,10 @@ stand in the pending list under the key named.
      - The bank's off lines settle in 1 to 2.4 us after a step that clears
        bit 5, while the next window opens 80 ns later.
      - risks band select
-     - Open.
-     - pending ``bank_line_settling``
+     - Line reference of 7 kohm switched by en0, wider drivers for bits 4
+       and 5, and 28 reference cycles of wait after each code step.
+     - own row ``code_step`` (codestep bench, ss_cold); ``tests/test_settling.py``
+       holds the bench's wait equal to the logic's
    * - FC4
      - The counter-input inverter was wired with its pins swapped.
      - wrong bench load
@@ -180,15 +184,17 @@ stand in the pending list under the key named.
      - The device-voltage bench holds Vtune at 0.6 V, and the varactor sees
        1.52 V at Vtune = 0 at tt.
      - oxide stress
-     - Open.
-     - pending ``device_voltage_vtune``
+     - Vtune 0 and 1.2 V in both modes at codes 0 and 63, every corner; the
+       varactor's gate now sits on the control line.
+     - own row ``device_voltage`` at every corner
    * - FC7
      - The varactor's steep region sits above 0.6 V and moves with corner,
        so the half-window and hand-over margins fail.
      - risks band select
-     - Open.
-     - pending ``varactor_centring``, ``half_window`` and the locked-list row
-       ``handover_reach``
+     - Gate on the control line, channel AC-coupled and biased from vpark
+       through a follower replica that tracks the threshold.
+     - own rows ``half_window`` and ``handover_reach`` at codes 0, 32 and 63,
+       every corner; ``slope_sign``
    * - FC8
      - The prescaler ratio was interpolated, so a drifting delay read
        4.0013 and a swallowed cycle only 4.08.
@@ -198,18 +204,22 @@ stand in the pending list under the key named.
    * - FC9
      - The leaf schematics hold no wire.
      - unreadable
-     - Open.
-     - pending ``schematic_wires``
+     - Every leaf redrawn with wires; netgen matches each new netlist with its
+       last revision.
+     - ``xschem/compare.sh``, run once and recorded in the design notes
    * - FC10
      - en = 00 draws 7.3 uA at tt through always-on dividers.
      - port function
-     - Open.
-     - pending ``off_current``
+     - Varactor bias from a mirror that en0 turns off, line reference
+       switched by en0, buffer and prescaler mirror gates pulled to vdd.
+     - own rows ``off_current_tt`` and ``off_current``
    * - FC11
      - Supply-following gate bias and park give about -56 MHz/V pushing.
      - phase noise
-     - Open.
-     - pending ``pushing``
+     - vpark and vbias come from ibias and kit resistors, and vpark is the
+       hold level on a pin of its own.
+     - ``make check`` prints pushing from the coverage runs at 1.14 and
+       1.26 V in both modes
    * - FC12
      - One whole run took 431 CPU-minutes.
      - blocks CI
@@ -219,8 +229,9 @@ stand in the pending list under the key named.
      - ``extract_match`` compares the schematic with itself until the core
        is drawn.
      - misleading
-     - Stated in the README results.
-     - README; pending ``core_layout``
+     - The core is drawn and extracted; the row compares the extraction with
+       the schematic and its estimated wire loads.
+     - ``extract_match`` at tt, ss_cold and ff_hot
 
 4 Review of the Corrected Plan
 ==============================
@@ -247,21 +258,61 @@ and of the off state. The findings are listed below.
    * - PR2
      - A 4 to 5 LSB varactor cannot meet the hand-over rule.
      - breaks hand-over
-     - Open; the range is resized with the varactor.
-     - ``handover_reach``, pending ``half_window``
+     - 356 um per side with a narrow share of 0.44: 8.1 to 9.1 LSB of
+       swing-averaged range.
+     - ``handover_reach`` and ``half_window`` rows
    * - PR3
      - Centring the NMOS branch at ss_cold needs 1.08 to 1.10 V of gate bias
        under a 1.14 V supply.
      - risks half window
-     - Open; the branch is chosen with the varactor.
-     - pending ``varactor_centring``
+     - Neither branch: the gate is on the control line and the channel is
+       biased at 0.18 to 0.35 V from vpark (design notes, section 1).
+     - ``half_window`` row at ss_cold; pushing figure
    * - PR4
      - en = 00 under 1 uA fails at ff_hot on leakage alone.
      - figure wrong
      - The target is under 1 uA at tt and under 10 uA at ff_hot.
-     - pending ``off_current``
+     - own rows ``off_current_tt`` and ``off_current``
    * - PR5
      - If fdiv stops inside a window, the logic waits in CLOSE forever.
      - band select hangs
      - Open.
      - pending ``close_timeout``
+
+5 Changes to the Architecture
+=============================
+
+The work that closed the findings above changed the plan in the ways listed
+below. Each change is covered by the rows and tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - change
+     - reason
+     - covered by
+   * - The varactor's gate is on the control line and its source and drain
+       are AC-coupled and biased from vpark through a follower replica, so
+       the frequency falls as vtune rises.
+     - Neither branch of the plan could be centred from a bias that does not
+       follow the supply (FC7, PR3).
+     - ``slope_sign``, ``half_window``, ``handover_reach``, ``kvco_ratio``;
+       coverage and prescaler take the band ends at code 63, 1.2 V and code
+       0, 0 V
+   * - A new output pin, vpark, brings out the park level, and the user holds
+       vtune on it during band select.
+     - The park level and the hold level must be one voltage.
+     - ``handover`` reads vpark from its operating point and fails if Vtune
+       is held elsewhere
+   * - The benches simulate the core from Magic's extraction with fingers and
+       resistor segments merged (``layout/reduce_extraction.py``).
+     - The finger-by-finger extraction ran seven times slower than the
+       schematic, which the CI time cannot carry.
+     - ``tests/test_reduce.py``; the design notes give the frequency shift
+       that the merging causes
+   * - The core's estimated wire loads apply only to the reference of
+       ``extract_match``.
+     - The extracted runs carry the drawn parasitics instead.
+     - ``extract_match`` at three corners
+

@@ -31,7 +31,7 @@ set device_table {
     bank_switch        sg13_lv_nmos   {w 12   l 0.13 ng 4}      1
     bank_mim           cap_cmim       {w 8    l 8}              1
     bank_bias          rhigh          {w 0.5  l 34}             6
-    bank_fix_mim       cap_cmim       {w 27.8 l 27.8}           1
+    bank_fix_mim       cap_cmim       {w 27.0 l 27.0}           1
     bank_line_p0       sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
     bank_line_n0       sg13_lv_nmos   {w 1    l 0.13 ng 1}      1
     bank_line_p1       sg13_lv_pmos   {w 1    l 0.13 ng 1}      1

@@ -288,11 +288,8 @@ def codestep(folder):
         raise MeasureError(f"window at {start * 1e9:.1f} ns leaves no settled span in the run")
     stepped = waveform.frequency(time, vd, start=start, stop=start + window)
     settled = waveform.frequency(time, vd, start=time[-1] - window)
-    at_window = time >= start
     emit("f_settled_ghz", settled / 1e9)
     emit("f_window_ghz", stepped / 1e9)
-    emit("line5_at_window_v", float(waveform.column(columns, "line5")[at_window][0]))
-    emit("ref_at_window_v", float(waveform.column(columns, "ref")[at_window][0]))
     emit("step_error_counts", abs(stepped - settled) / COUNT_HZ)
 
 

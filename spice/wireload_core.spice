@@ -1,7 +1,10 @@
 * ---------------------------------------------------------------------------
 * wireload_core.spice : estimated wire and MIM bottom-plate loads of the core
 * ---------------------------------------------------------------------------
-* Removed once the core is extracted. Metal5 to substrate is 7.1 aF/um2 and
+* The estimate made before the core was drawn, kept as it was: extract_match
+* compares the extraction with the schematic carrying these loads. The MIM
+* sizes below are those of that time (the drawn core has 27 x 27 um centring
+* and 36 x 36 um coupling MIMs). Metal5 to substrate is 7.1 aF/um2 and
 * 27.5 aF/um of edge (kit extraction deck); the MIM bottom plate is Metal5 and
 * overhangs the MIM by 0.6 um, and every MIM has its bottom plate on tp or tn.
 

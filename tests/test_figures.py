@@ -224,9 +224,7 @@ def step_run(folder, stepped, settled, window_ns=100.0, stop=300e-9):
     time = np.arange(0, stop, STEP)
     start, change = window_ns * 1e-9, window_ns * 1e-9 + 40e-9
     phase = np.where(time < change, stepped * time, stepped * change + settled * (time - change))
-    ones = np.ones_like(time)
-    write(folder, "step", vd=0.6 * np.sin(2 * math.pi * phase), line5=0.5 * ones,
-          ref=0.69 * ones, window_ns=window_ns * ones)
+    write(folder, "step", vd=0.6 * np.sin(2 * math.pi * phase), window_ns=np.full(len(time), window_ns))
 
 
 def test_codestep_error_counts(tmp_path, capsys):
@@ -235,7 +233,6 @@ def test_codestep_error_counts(tmp_path, capsys):
     found = figures_of(capsys)
     assert found["step_error_counts"] == pytest.approx(3.0, rel=2e-3)
     assert found["f_settled_ghz"] == pytest.approx(1.60, rel=1e-5)
-    assert found["line5_at_window_v"] == pytest.approx(0.5)
 
 
 def test_codestep_low_window_reads_positive(tmp_path, capsys):

@@ -58,14 +58,14 @@ C {lab_pin.sym} -200 -170 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} -200 -200 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CFIX_P
 model=cap_cmim
-w=27.8u
-l=27.8u
+w=27.0u
+l=27.0u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1000 -200 2 0 {name=CFIX_N
 model=cap_cmim
-w=27.8u
-l=27.8u
+w=27.0u
+l=27.0u
 m=1
 spiceprefix=X}
 T {centring MIM: sized from the parasitic estimate} 860 -320 0 0 0.18 0.18 {layer=4}

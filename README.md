@@ -6,11 +6,12 @@ every corner with a 6-bit MIM capacitor bank and a two-gain MOS varactor, and
 it drives a source-follower buffer and a CML divide-by-4 whose output feeds a
 band-select counter and code search in SystemVerilog.
 
-This is the first cut. Every block is transistors on the kit's sg13_lv
-devices, simulated as schematics with estimated wire loads and junction
-areas. The core is not drawn yet, so no figure below comes from an extracted
-layout, and the behavioural model, the band-select search's benches and its
-flow are not built yet.
+Every block is transistors on the kit's sg13_lv devices. The core (pair,
+tail, bank and varactors) is drawn in Magic Tcl with the bank in common
+centroid, and the benches simulate its extraction; the coil, buffer and
+prescaler are schematics with estimated wire loads and junction areas. The
+behavioural model, the band-select search's benches and its flow are not
+built yet.
 
 ## 1 Block Diagram
 
@@ -100,18 +101,24 @@ The macro's ports are listed below.
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply and ground |
 | ibias | input | 50 uA bias current into the macro |
-| en1, en0 | input | tail level: 00 off, 01 2.4 mA, 11 3.6 mA; off drew 7.3 uA at tt in the first cut's review, through bias dividers that stay on (target under 1 uA, open in `signoff/pending`) |
+| en1, en0 | input | tail level: 00 off, 01 2.4 mA, 11 3.6 mA; off, the macro draws under 1 uA at tt and under 10 uA at ff_hot |
 | b5 to b0 | input | bank code, 0 highest frequency, 63 lowest |
-| vtune | input | fine tuning, 0 to 1.2 V, frequency rising with vtune |
+| vtune | input | fine tuning, 0 to 1.2 V; the frequency falls as vtune rises |
 | mode | input | 1 wide gain (acquisition), 0 narrow gain (tracking) |
+| vpark | output | park and hold level, about 0.60 V (0.596 to 0.605 V at tt, ss_cold and ff_hot), from a 20 uA mirror into 31 kohm; band select holds vtune on it |
 | lo_p, lo_n | output | buffered oscillator, 100 fF load per side |
 | fdiv | output | oscillator frequency divided by 4, CMOS |
+
+In narrow mode the wide varactor segment is parked on vpark, so a lock made
+in wide mode with vtune at vpark keeps its frequency when the mode changes.
+vpark has a source resistance of about 31 kohm, so the loop filter must
+settle to it within the wait after start, or be driven through a buffer.
 
 The band-select logic (`rtl/nowtune_bandsel.sv`) counts fdiv edges over a
 window of 128 clk_ref cycles (16 with short_win). A search starts with a
 wait of 128 clk_ref cycles (2.56 us) for start-up, during which hold_vtune is
-asserted, and waits 4 cycles after each code step. The user's loop filter
-must bring vtune to 0.6 V within that first wait.
+asserted, and waits 28 cycles after each code step, which the codestep bench
+sets (design notes, section 4).
 
 ## 4 Use
 
@@ -122,14 +129,20 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 
 | command | what it does |
 |---|---|
-| `make check` | builds everything from source, runs the measurement tests and `signoff run signoff/nowtune.toml` whole, then prints `signoff/pending`; this is what CI runs |
+| `make check` | builds everything from source, runs the measurement tests, `signoff run` on `signoff/nowtune_core.toml` and on `signoff/nowtune.toml`, prints the supply pushing and then `signoff/pending`; this is what CI runs |
 | `make test` | builds everything and runs the measurement tests alone |
-| `make tank CORNER=tt` | tuning curve of all 64 codes at Vtune 0, 0.6 and 1.2 V, recorded as CSV and PNG in `doc/records` |
-| `make kvco MODE=wide` | frequency against Vtune (0 to 1.2 V in 0.1 V steps) at codes 0, 32 and 63, in `doc/records` |
+| `make layout` | draws the core into `build/layout/nowtune_core.gds`; `make layout-png` redraws `doc/records/core_layout.png` |
+| `make extraction` | Magic's extraction of the core with its fingers and resistor segments merged, which the benches simulate |
+| `make tank CORNER=ss_cold` | tuning curve of all 64 codes at Vtune 0, 0.6 and 1.2 V on the extracted core, recorded as CSV and PNG in `doc/records` |
+| `make kvco MODE=narrow` | frequency against Vtune (0 to 1.2 V in 0.1 V steps) at codes 0, 32 and 63, in `doc/records` |
+| `make backcalc` | fits 1/f^2 against code at tt and compares the layout's part of the fixed capacitance with Magic's, in `doc/records/backcalc_tt.csv` |
 | `make length CORNER=tt` | a 30 ns frequency point against a 200 ns one at the two band ends |
+| `make crossings` | each block's shortest bench where the ranges cross (fast and hot at low supply, passives against transistors) |
+| `make pushing` | supply pushing from the coverage runs of the last sign-off |
+| `xschem/compare.sh [REVISION]` | netlists every schematic and its copy at a git revision and compares them with netgen |
 
-The tools come with the machine: ngspice, xschem, Icarus Verilog and the
-IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages of
+The tools come with the machine: ngspice, xschem, Icarus Verilog, Magic,
+Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages of
 `requirements.txt` into `build/venv` and runs `make check`.
 
 ## 5 CI Time

@@ -6,23 +6,50 @@ is from the schematic with estimated wire loads unless it says otherwise.
 
 ## 1 Varactor Branch
 
-The varactor is an sg13_lv NMOS device used as a capacitor. Its gate is
-AC-coupled to the tank through cap_cmim and biased at 0.92 vdd (about 1.1 V)
-through kit resistors, and its source, drain and bulk side forms the control
-plate on vtune. Over vtune 0 to 1.2 V the device runs on the branch from
-strong inversion (vtune low, capacitance high) towards depletion (vtune high,
-capacitance low), so the frequency rises with vtune. The gate bias is chosen
-so that the capacitance minimum, where the swing-averaged curve folds, lies
-above vtune = 1.2 V at ss_cold.
+The varactor is an sg13_lv NMOS device used as a capacitor, with its gate on
+the control line (vtune, or ctrl_wide for the wide segment) and its source
+and drain AC-coupled to tp or tn through 2 pF of cap_cmim. The source and
+drain are biased at vbias through 2.5 kohm of rppd. vbias is vpark less the
+gate-source voltage of an NMOS follower replica at the varactor's current
+density, and vpark is a 20 uA mirror of ibias into 31 kohm of rppd, so the
+steep part of the swing-averaged C-V curve follows the device's own threshold
+and sits at the park voltage at every corner, from a bias that does not
+follow the supply. There is no feedback amplifier and no self-bias loop. The
+frequency falls as vtune rises. The narrow segment is 0.44 of the 356 um of
+width per side.
 
-The PMOS accumulation branch that the specification names cannot be used.
-The p+ gate's flat band lies about 0.89 V above the n-well, and the tank
-common mode (0.45 to 0.7 V) cannot reach it, so with the gates on the tank
-the curve folds inside the tuning range. The swing-averaged C-V bench
-(`benches/cv.sp`, run with `signoff sim sweeps/sweeps.toml cv`) gives the
-curve in both modes at each corner. The wide-mode tuning curve of the whole
-macro keeps one slope sign over 0 to 1.2 V at codes 0, 32 and 63 in the
-`kvco` bench (figure `slope_sign_changes`).
+Two other branches were tried on the swing-averaged C-V bench
+(`benches/cv.sp`, `signoff sim sweeps/sweeps.toml cv`) at tt, ss_cold and
+ff_hot with 0.4 V of swing per side. The first cut's branch (gate AC-coupled,
+source and drain on vtune) needs about 1.1 V of gate bias at ss_cold to centre
+at 0.6 V, which a supply-independent source under a 1.14 V supply cannot
+give. The PMOS branch with its n-well, source and drain on vtune has a
+capacitance minimum about 0.05 to 0.1 V below its gate bias, and at the bias
+that centres it (0.13 to 0.31 V) that minimum falls inside the tuning range,
+so f(vtune) changes slope (179, 173, 170 and 180 fF over vtune 0 to 0.3 V at
+tt with the gate at 0.25 V).
+
+The figures below are from hand decks of the whole macro on the schematic
+(30 ns points, the signoff headers of each corner), made while the varactor
+was sized.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kvco_ratio at code 32 | 0.445 | 0.439 | 0.436 |
+| Kvco wide and narrow (MHz/V) | -104.0 and -46.3 | -103.0 and -45.2 | -109.4 and -47.8 |
+| half_window margin (MHz) | 6.71 | 5.57 | 3.78 |
+| handover reach margin (MHz) | 1.10 | 0.26 | 0.42 |
+| largest adjacent-code step (MHz) | 9.15 | 9.27 | 8.87 |
+| swing-averaged range | 371 fF, 8.6 LSB | 391 fF, 9.1 LSB | 347 fF, 8.1 LSB |
+| vpark (V) | 0.605 | 0.596 | 0.602 |
+
+The hand-over reach was met on the sixth sizing. The attempts, as the worst
+margin at tt, ss_cold and ff_hot in MHz, were: 200 um with a diode replica
+(-0.93, -2.95, +2.15); 2 pF coupling, 3.5 kohm and 300 um (-0.50, -1.43,
++0.39); 2.5 kohm and a narrow share of 0.44 (+0.41, -0.59, +0.92); 328 um
+with a 24 um replica (ss_cold +0.24, ff_hot -0.10); 356 um with a 24 um
+replica (+1.37, +0.47, -0.14); 356 um with a 28 um replica (+1.10, +0.26,
++0.42).
 
 ## 2 Failures and Fixes
 
@@ -43,6 +70,13 @@ The failures below were met in this order.
 | The start-up bench did not finish within signoff's 30-minute run limit at ss_cold. | Its disturbance was a 10 ps random source, and every step of such a source is a breakpoint: about 100,000 steps for each 250 ns case, four cases in series. | The disturbance holds each value for 100 ps with its sigma scaled to the same density, and each case (enable level and code) is a run of its own, in parallel. One case takes under 2 CPU-minutes. |
 | One whole `signoff run` took 431 CPU-minutes, against 120 minutes of CI on a machine that may have 2 cores. | Every frequency point ran 50 ns, coverage ran six points at each of 12 conditions, the prescaler ran 8 points of 80 ns in 15 runs, and the count ran at 5 ps steps with gear integration. | Points of 30 ns with both crossing edges fitted (section 3), coverage at the two band ends only, the prescaler at the band's two ends at both enable levels, and the count at 10 ps steps with trapezoidal integration (7 CPU-minutes at tt against 9.3 with gear). |
 | The prescaler bench wrote `e01_w_c0_v1.2` where the figures looked for `e01_w_c0_v1.20`. | ngspice's `set` stores an unquoted `1.20` as a number. | The label is set as a quoted string. |
+| The first-cut varactor's steep region sat above 0.6 V and moved with corner (half-window 3.04 MHz at ff_hot against about 4.6 needed), and the narrow segment missed wide-mode locks by 9.25 MHz at ss_cold. | The gate bias was 0.92 vdd, which follows the supply, and centring that branch needs more gate bias than a 1.14 V supply leaves. | The gate on the control line and the channel AC-coupled, biased from vpark through a follower replica (section 1). |
+| A replica diode tied to vpark let vpark climb from 0.613 to 0.697 V once the tank ran. | The tank's common-mode step at start-up pushed charge through the bias resistors and turned the diode replica off. | The replica is a follower with its drain on vdd and an 80 uA sink. |
+| Frequency points read the tuning curve too high in vtune, by 9 MHz at one ss_cold point after 30 ns against 280 ns. | With 10 kohm bias resistors and 4 pF coupling capacitors, the varactor's source and drain took about 100 ns to return after the start-up step of ct. | 2 pF coupling and 2.5 kohm rppd, which settle in about 15 ns, for about 9 % more tank loss. |
+| en = 00 drew 18.9 uA at ff_hot (schematic, supply bench). | The varactor's two dividers stayed on, and the buffer's and prescaler's PMOS mirrors leaked with their gates floating once their sinks were off. | The varactor bias comes from a mirror that en0 turns off, the bank's line reference has an enable switch, and a 1 um PMOS pulls each mirror gate to vdd at en0 = 0. 0.099 uA at tt on the schematic. |
+| After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waits 28 reference cycles after each code step (codestep bench, section 4). |
+| The count bench's known-window tests failed after the code-step figure was added. | The code-step script named its 40 ns frequency window WINDOW_NS, which replaced the count's 320 ns window of the same name in the same module. | The code-step window is STEP_WINDOW_NS. |
+| The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
 
 ## 3 Length of a Frequency Point
 
@@ -74,3 +108,65 @@ A waveform of code 63 at 0 V (coverage, tt, -40 C, 1.14 V) was read behind
 the figure: the differential swing is 1.47 Vpp at 3 ns and 1.50 Vpp at 9 ns,
 then falls slowly to 1.485 Vpp at 30 ns, and the frequency over 10 to 20 ns
 and over 20 to 30 ns differs by 0.007 %.
+
+## 4 Settling After a Code Step
+
+The band search steps the bank code and then opens its next window. A step
+that clears bit 5 must lift its 64 off nodes from vss to the line reference
+(about 0.65 V once the tank swings), through the line driver's PMOS and each
+node's 92 kohm bias resistor, while the swing, rectified by the switch
+junctions, pulls the nodes down. The codestep bench steps the code from 32
+to 16 at 20 ns and runs to 960 ns. Its figure is the frequency over the 40 ns
+after the logic's wait against the same run's last 40 ns.
+
+Two 1500 ns runs at ss_cold on the schematic (the code step alone, and code
+16 held from the operating point) were read behind the figure. Both ended at
+1.63245 GHz. After the step the frequency read -1.25 counts at 100 ns,
+-0.56 at 340 ns, -0.22 at 500 ns and -0.06 at 700 ns, while line5 rose from
+0.15 V to 0.63 V and the reference recovered from 0.553 V to 0.631 V. The run
+held at code 16 read 2.6 counts high at 10 ns and settled by 700 ns, as its
+reference sagged from 0.734 V to 0.650 V once the tank swung, so a point
+started from the operating point is not a settled reference. The logic
+therefore waits 28 reference cycles (560 ns) after each code step, which
+the row `code_step` holds under 0.25 counts.
+
+The same sag makes a 30 ns frequency point at ss_cold read high by up to
+about 0.25 % at code 16 (4 MHz, 2.6 counts); the pending row `point_length`
+keeps it. The band search itself is not affected, because it waits 2.56 us
+after start.
+
+## 5 Extraction and Parasitic Centring
+
+The drawn core (`layout/nowtune_core.tcl`, `make layout`) is 176.5 x 262.7 um
+(46,280 um2), twice the plan's 150 x 150 um. The MIMs alone take about
+14,800 um2, and TopMetal1's width and space rules set the bank unit at
+10.6 x 22.4 um. The area row stands in `signoff/pending`.
+
+Magic finds about 802 fF of wiring capacitance on tp and 805 fF on tn,
+against 135 fF per side in the estimate that the schematic carried. Regions
+of the layout were removed one at a time and extracted again: about 285 of
+the 293 fF from each node to vdd lies inside the cross-coupled pair, between
+its drain columns and its own source columns and n-well, and about 67 of the
+140 fF between tp and tn lies there too. The estimate counted the tank's
+buses and MIM bottom plates but not the pair's own finger wiring. The pair's
+wiring is part of any layout of a 560 um device and cannot be routed away.
+
+`make backcalc` (record `doc/records/backcalc_tt.csv`) fits 1/f^2 against
+code at tt, at codes 0, 16, 32, 48 and 63 and Vtune 0.6 V. The fixed
+capacitance of the extracted core is 4242 fF differential and that of the
+schematic without wire loads 3838 fF, so the layout adds 404 fF. Magic's
+wiring capacitance on tp and tn, taken differentially, is 471 fF. The two
+agree within 15 %, and the fit reads less because part of Magic's figure
+couples to nodes that move with the tank (the bank's off nodes and the
+varactor's channel).
+
+The benches simulate the merged extraction (`make extraction`), in which
+Magic's fingers are one device with ng fingers, as in the schematic. At tt,
+code 32, with the varactor of that time, the finger-by-finger extraction
+read 1.49687 GHz and the merged one 1.52137 GHz, against 1.55537 GHz for the
+schematic with its estimated wire loads (3.76 % and 2.18 %). Merging the
+transistors alone gave 1.52510 GHz, and keeping the metal islands changed the
+merged figure by 0.05 %. The kit's models simulate a device finger by finger
+with up to 20 % more gate capacitance than the same device with ng fingers,
+and the 560 um pair carries most of that, so the finger-by-finger figure is
+the pessimistic bound, 1.6 % below the figures of the benches.

@@ -26,36 +26,36 @@ The coil and the blocks right of the tank are outside the drawn core.
       │   coil: 2 nH, Q 22 (model)   centre tap ct ──► tail (2 legs) ── vss
       └──► buf: PMOS source followers ──► lo_p, lo_n
                  └──► div4: CML ÷2 ÷2, CML to CMOS ──► fdiv ──► bandsel ──► band[5:0]
- ibias (50 uA) ──► mirrors for tail, buf and div4
+ ibias (50 uA) ──► mirrors for tail, buf, div4 and the varactor bias ──► vpark
  clk_ref (50 MHz), rst_n, start, measure, short_win, target ──► bandsel
 ```
 
 ## 2 Results
 
 The table below holds every row of the specification and the project's own
-rows, with the figure and the corner at which it is worst. Every transistor
-figure comes from the schematic with estimated wire loads, in the run of
-`.ci/run` on a clean clone of 2026-12-22 (`signoff run
-signoff/nowtune.toml`, ended SIGNOFF OPEN). A range gives the least and the
-largest value over the corners, temperatures, supplies and mismatch samples
-that the row names. Rows that are not met, and rows not built yet, stand in
-`signoff/pending` with their best figure. Rows that the specification judges
-on extracted transistors are met on the schematic only, because the core is
-not drawn yet.
+rows, with the figure and the corner at which it is worst. The figures come
+from the `.ci/run` of 2026-12-23 on a clean clone of da5bbac (`signoff run`
+on `signoff/nowtune_core.toml` and `signoff/nowtune.toml`, both ended
+SIGNOFF OPEN). Transistor rows ran on the extracted core (Magic's extraction
+with fingers and resistor segments merged, design notes section 5), with the
+coil, buffer and prescaler as schematics with estimated wire loads. A range
+gives the least and the largest value over the corners, temperatures,
+supplies and mismatch samples that the row names. Rows that are not met, and
+rows not built yet, stand in `signoff/pending`.
 
-| row | result | figure (schematic) |
+| row | result | figure (extracted core) |
 |---|---|---|
-| coverage_low | met | 1.4309 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.3341 to 1.4309 |
-| coverage_high | met | 1.8115 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.8115 to 1.9036 |
-| overlap | met | 87.49 % (at least 30) at ss_cold sample 4; 12 values from 87.49 to 88.96 |
-| kvco_ratio | met | 0.448 (0.25 to 0.5) at ss_cold; 0.401 at tt, 0.407 at ff_hot |
-| prescaler_swing | met | 748.8 mVpp (at least 300) at ss_cold, en = 01; 825.6 at tt |
-| prescaler_divides | met | 4 whole input cycles in every output period, at every corner and mismatch sample (15 runs) |
-| startup | met | 43.35 ns (at most 200) at ss_cold, en = 11, code 63; 26.3 to 43.4 ns over the four cases |
-| extract_match | met, not yet judged | 0.0002 % at ss_cold; the core is not drawn, so the schematic is compared with itself and the row proves nothing yet |
-| supply_current | met | 5.84 mA (at most 8) at tt |
-| count_tt | met | 0.68 counts (at most 1) at tt: 124 counted, 124.68 expected |
-| count | met | 0.68 counts at tt; 0.33 at ff_hot, 0.0006 at ss_cold |
+| coverage_low | met | 1.4244 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.324 to 1.4244 |
+| coverage_high | met | 1.7519 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.7519 to 1.8379 |
+| overlap | met | 88.35 % (at least 30) at ss_cold sample 2; 12 values from 88.35 to 89.40 |
+| kvco_ratio | met | 0.444 (0.25 to 0.5) at tt; 0.433 to 0.444 |
+| prescaler_swing | met | 775.3 mVpp (at least 300) at ff_hot; 775.3 to 844.1 |
+| prescaler_divides | met | 4 whole input cycles in every output period, every corner and mismatch sample (15 runs) |
+| startup | met | 50.65 ns (at most 200) at ss_cold, en = 11, code 63; 31.0 to 50.6 ns over the four cases |
+| extract_match | met | 2.32 % (at most 3) at ss_cold; 2.08 to 2.32 %; the extraction against the schematic with the wire loads estimated before layout |
+| supply_current | met | 6.08 mA (at most 8) at tt |
+| count_tt | met | 0.89 counts (at most 1) at tt: 122 counted, 122.89 expected |
+| count | met | 0.89 counts at tt; 0.19 to 0.89 over the three corners |
 | model_match | not built yet | - |
 | model_overlap | not built yet | - |
 | bandsel_window | not built yet | - |
@@ -68,30 +68,41 @@ not drawn yet.
 | flow_setup_slack | not built yet | - |
 | flow_hold_slack | not built yet | - |
 | flow_derate | not built yet | - |
-| phase_noise (stretch) | met | -127.9 dBc/Hz (at most -110) at ff_hot; -129.6 at tt, -130.7 at ss_cold |
-| device_voltage (own) | met | 1.307 V (at most 1.5) at ff_hot, Vtune 0.6 V only |
-| handover_reach (own) | not met | -9.25 MHz (at least 0) at ss_cold; -7.95 MHz at ff_hot |
+| phase_noise (stretch) | met | -127.7 dBc/Hz (at most -110) at ff_hot; -130.8 to -127.7; an estimate (below) |
+| device_voltage (own) | met | 1.315 V (at most 1.5) at ff_hot; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
+| handover_reach (own) | met | 0.23 MHz (at least 0) at ss_cold; 0.23 to 1.11 MHz |
+| half_window (own) | met | 4.07 MHz (at least 0) at ff_hot; 4.07 to 6.71 MHz |
 | slope_sign (own) | met | 0 sign changes at codes 0, 32 and 63, every corner |
 | count_window (own) | met | 16 reference cycles at every corner |
+| off_current_tt (own) | met | 0.098 uA (at most 1) at tt |
+| off_current (own) | met | 6.91 uA (at most 10) at ff_hot |
+| code_step (own) | met | 0.078 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16 |
+| core_area (own, core) | not met | 46,280 um2 (at most 22,500), in `signoff/pending` |
+| tank_balance (own, core) | met | 0.40 % (at most 5) between the wiring capacitance of tp and tn |
+
+DRC (the kit's KLayout deck) and LVS (Magic and Netgen) of the drawn core
+pass, and both planted faults are caught: the layout fault by LVS of the
+core, the buffer's sizing fault by `supply_current`.
 
 The phase-noise figure is an estimate. The noise current across the tank is
 taken by .noise at the DC operating point and turned into phase noise with the
 settled swing, so it leaves out flicker up-conversion, the tail's noise folded
 from twice the carrier and the cyclostationary gain of the pair.
 
-The project's own figures from the same run are listed below.
+The supply pushing that `make check` printed from the same run (coverage
+runs at 1.14 and 1.26 V) is listed below, least and largest over tt, ss_cold
+and ff_hot at -40 and 110 C.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| kvco.kvco_wide_mhz_per_v (code 32, 0.6 V) | 90.2 MHz/V | 75.2 MHz/V | 54.5 MHz/V |
-| kvco.kvco_narrow_mhz_per_v | 36.2 MHz/V | 33.6 MHz/V | 22.2 MHz/V |
-| kvco.half_window_min_mhz | 6.08 MHz | 11.03 MHz | 3.04 MHz |
-| prescaler.tail_margin_mv (first latch, VDS over VDSAT) | 131 mV | 143 mV | 86 mV |
-| prescaler.fdiv_high_v and fdiv_low_v | 1.223 and -0.017 V | 1.174 and -0.029 V | 1.276 and -0.010 V |
-| count.f_div_mhz (code 32) | 389.6 MHz | 381.3 MHz | 397.9 MHz |
+| point | pushing |
+|---|---|
+| code 32, vtune 0.6 V, narrow mode | -11.9 to -4.7 MHz/V |
+| code 32, vtune 0.6 V, wide mode | +1.5 to +3.8 MHz/V |
+| code 0, vtune 0 V, wide mode | -11.6 to +0.2 MHz/V |
+| code 63, vtune 1.2 V, wide mode | -12.8 to -5.5 MHz/V |
 
-The tuning records of `make tank CORNER=tt` and `make kvco MODE=wide` at tt
-are in `doc/records` (schematic, runs of 2026-12-22).
+The records in `doc/records` are `make tank CORNER=ss_cold` and
+`make kvco MODE=narrow` at tt on the extracted core, `make backcalc` at tt,
+and the layout (`make layout-png`), from runs of 2026-12-23.
 
 ## 3 Ports
 
@@ -147,30 +158,38 @@ Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the
 
 ## 5 CI Time
 
-The time of each bench in the `.ci/run` of 2026-12-22 is listed below. That
-run was held to 2 cores of the machine, with one ngspice thread per run, and
-took 53 min wall and 102 CPU-minutes in all. CPU-minutes are the sum over a
-bench's runs, from the times of each run's files, and the span is the wall
+The time of each bench in the `.ci/run` of 2026-12-23 is listed below. That
+run had the machine's 8 cores, with one ngspice thread per run, and took
+28 min wall and 182 CPU-minutes in all (user time of the whole run, builds
+and tests included). The CPU-minutes of a bench are the sum over its runs of
+each run's time from its deck to its last file, and the span is the wall
 time from its first run's start to its last run's end. Benches overlap, so
-the spans do not add up.
+the spans do not add up. On a machine with 2 cores the same work is estimated at
+about 95 min wall (182 CPU-minutes over 2 cores; not run), inside CI's 120
+minutes, but it is over the plan's budget of 150 CPU-minutes, which stands
+in `signoff/pending`.
 
 | bench | runs | CPU-minutes | span (min) |
 |---|---|---|---|
-| coverage | 12 | 4.9 | 2.5 |
-| overlap | 12 | 25.2 | 12.7 |
-| kvco | 3 | 10.4 | 6.8 |
-| handover | 2 | 6.1 | 6.1 |
-| prescaler | 15 | 25.0 | 14.7 |
-| startup | 4 | 7.0 | 5.0 |
-| extract_match | 3 | 1.4 | 1.4 |
-| supply | 1 | 0.4 | 0.4 |
-| devvolt | 1 | 0.5 | 0.5 |
-| count | 3 | 20.8 | 12.8 |
-| phase_noise | 3 | 0.6 | 0.6 |
-| whole `.ci/run` (installs, tests, signoff) | | 102 | 53 |
+| coverage | 12 | 13.8 | 2.4 |
+| overlap | 12 | 39.1 | 6.7 |
+| kvco | 3 | 15.2 | 5.5 |
+| handover | 3 | 17.2 | 7.4 |
+| prescaler | 15 | 35.5 | 8.9 |
+| startup | 4 | 10.6 | 3.5 |
+| extract_match | 3 | 2.0 | 1.0 |
+| supply | 2 | 1.1 | 4.5 |
+| devvolt | 3 | 7.6 | 2.8 |
+| codestep | 1 | 8.3 | 8.3 |
+| count | 3 | 29.6 | 11.8 |
+| phase_noise | 3 | 0.8 | 0.5 |
+| core: DRC, LVS, extraction and the layout fault | | under 1 | 0.3 |
+| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 182 | 28 |
 
 ## 6 Documents
 
-The design notes (`doc/design-notes.md`) list each design failure met and its
-fix. The design review (`doc/design_review.rst`) holds the faults found in
+The design notes (`doc/design-notes.md`) give the varactor's branch, each
+design failure met with its fix, the settling after a code step, the
+extraction and parasitic centring, the crossings and the schematic
+comparison. The design review (`doc/design_review.rst`) holds the faults found in
 the plan, their fixes and the test or run that covers each.

@@ -77,6 +77,7 @@ The failures below were met in this order.
 | After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waits 28 reference cycles after each code step (codestep bench, section 4). |
 | The count bench's known-window tests failed after the code-step figure was added. | The code-step script named its 40 ns frequency window WINDOW_NS, which replaced the count's 320 ns window of the same name in the same module. | The code-step window is STEP_WINDOW_NS. |
 | The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
+| The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Not fixed; the run stands in `signoff/pending` as `run_budget`. |
 
 ## 3 Length of a Frequency Point
 
@@ -170,3 +171,43 @@ merged figure by 0.05 %. The kit's models simulate a device finger by finger
 with up to 20 % more gate capacitance than the same device with ng fingers,
 and the 560 um pair carries most of that, so the finger-by-finger figure is
 the pessimistic bound, 1.6 % below the figures of the benches.
+
+## 6 Crossings
+
+Each block's shortest bench was run once, outside CI, by `make crossings` at
+three corners that the specification's ranges allow besides those of CI:
+fast and hot at low supply (ff_hot_low: ff, 110 C, 1.14 V, passives bcs), and
+the passives' corners against the transistors' (ff_passive_wcs: ff, 110 C,
+1.26 V, res and cap wcs; ss_passive_bcs: ss, -40 C, 1.14 V, res and cap bcs).
+Coverage ran at -40 and 110 C and at 1.14 and 1.26 V within each, as in CI.
+The code step was not run there, because its line reference is slowest at
+ss_cold, where CI runs it. The figures below come from the extracted core.
+
+| corner | coverage_low (GHz) | coverage_high (GHz) | prescaler swing, ratio | start-up |
+|---|---|---|---|---|
+| ff_hot_low | 1.4115 | 1.8057 | 737.5 mVpp, 4 | not run |
+| ff_passive_wcs | 1.3062 | 1.70376, missed | 693.4 mVpp, 4 | not run |
+| ss_passive_bcs | 1.4225 | 1.8277 | 898.7 mVpp, 4 | 46.4 ns (29.7 to 46.4 over the four cases) |
+
+coverage_high missed at ff_passive_wcs by 0.24 MHz, where the MIMs are at
+their wcs value with the fast transistors' capacitance and the hot
+temperature. The band sat low: the extracted core
+read 1.723 GHz at the top (ss_cold, 110 C, 1.26 V, margin 1.1 %) and
+1.411 GHz at the bottom (ff_hot, -40 C, 1.14 V, margin 4.1 %) in the whole
+run before. The centring MIM went from 27.8 to 27 um per side, which lifts
+the band by about 1.4 %. coverage at ff_passive_wcs then read 1.7318 GHz
+(`signoff sim sweeps/sweeps.toml coverage --corner ff_passive_wcs`), and
+coverage_high at ss_cold 1.7519 GHz. The case stands in `signoff/pending`,
+since a fourth corner in the sign-off would run every row there.
+
+## 7 Schematic Drawings
+
+Every leaf schematic is drawn with wires, signal left to right and supplies
+at the top and bottom. `xschem/compare.sh HEAD` netlisted the seven
+schematics of the buffer, the prescaler and the bank unit against their
+label-joined revisions and netgen found each pair to match uniquely, with
+the same port order, instance names, parameters and node names. The pair was
+compared the same way (`netgen -batch lvs` on the old and new netlists) and
+matched. The bank and the varactor were redrawn together with changes to
+their circuits, so their drawings were checked by the LVS of the drawn core
+instead.

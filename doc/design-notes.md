@@ -100,10 +100,11 @@ tank swings 2.34 Vpp differential. A run of that point that saved the bank's
 line reference and the centre tap showed both still moving after 10 ns: the
 reference rises from 0.734 V at 10 ns to 0.739 V at 60 ns and ct from 0.637 V
 to 0.642 V, with a time constant of about 20 ns, and the frequency follows
-them. The reference is the 146 kohm divider that the first cut's review also
-found too slow for a code step, so the fix is the same lower line impedance,
-and the item stays open in the pending list. The error reads the band's top
-low, which is the safe side for coverage_high.
+them. The error reads the band's top low, which is the safe side for
+coverage_high. These runs were made with the first varactor and the 146 kohm
+line reference. The reference is now a 7 kohm divider, but it still sags
+over about 700 ns once the tank swings (section 4), so `make length` was not
+run again and the item stays open in the pending list.
 
 A waveform of code 63 at 0 V (coverage, tt, -40 C, 1.14 V) was read behind
 the figure: the differential swing is 1.47 Vpp at 3 ns and 1.50 Vpp at 9 ns,

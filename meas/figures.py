@@ -273,8 +273,6 @@ def supply(folder):
     emit("idd_off_ua", mean_current(folder, "off") * 1e6)
 
 
-# one count of a 128-cycle window of the 50 MHz reference, in oscillator Hz
-COUNT_HZ = 4 * 50e6 / 128
 STEP_WINDOW_NS = 40.0     # frequency window after the code step
 
 
@@ -290,7 +288,7 @@ def codestep(folder):
     settled = waveform.frequency(time, vd, start=time[-1] - window)
     emit("f_settled_ghz", settled / 1e9)
     emit("f_window_ghz", stepped / 1e9)
-    emit("step_error_counts", abs(stepped - settled) / COUNT_HZ)
+    emit("step_error_counts", abs(stepped - settled) / ONE_COUNT_HZ)
 
 
 # ============================================================================

@@ -228,7 +228,7 @@ def step_run(folder, stepped, settled, window_ns=100.0, stop=300e-9):
 
 
 def test_codestep_error_counts(tmp_path, capsys):
-    step_run(tmp_path, 1.60e9 + 3 * figures.COUNT_HZ, 1.60e9)
+    step_run(tmp_path, 1.60e9 + 3 * figures.ONE_COUNT_HZ, 1.60e9)
     figures.codestep(tmp_path)
     found = figures_of(capsys)
     assert found["step_error_counts"] == pytest.approx(3.0, rel=2e-3)
@@ -236,7 +236,7 @@ def test_codestep_error_counts(tmp_path, capsys):
 
 
 def test_codestep_low_window_reads_positive(tmp_path, capsys):
-    step_run(tmp_path, 1.60e9 - 2 * figures.COUNT_HZ, 1.60e9)
+    step_run(tmp_path, 1.60e9 - 2 * figures.ONE_COUNT_HZ, 1.60e9)
     figures.codestep(tmp_path)
     assert figures_of(capsys)["step_error_counts"] == pytest.approx(2.0, rel=2e-3)
 

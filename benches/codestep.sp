@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include benches/common/macro.spice
 .include benches/common/controls.spice
-.option num_threads=1 method=trap reltol=1e-4
+.option num_threads=1 method=trap reltol=1e-4 klu
 .include benches/common/kick.spice
 
 * The search's wait after a code step, in 20 ns reference cycles; it must

@@ -4,7 +4,7 @@
 * ---------------------------------------------------------------------------
 .include benches/common/macro.spice
 .include benches/common/controls.spice
-.option num_threads=1 method=trap reltol=1e-4
+.option num_threads=1 method=trap reltol=1e-4 klu
 .include benches/common/kick.spice
 
 * reference clock, 50 MHz with 100 ps edges

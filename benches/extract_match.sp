@@ -9,7 +9,7 @@
 .include benches/common/controls.spice
 .include benches/common/code.spice
 .include build/spice/nowtune_ref.spice
-.option num_threads=1 method=trap reltol=1e-4
+.option num_threads=1 method=trap reltol=1e-4 klu
 .include benches/common/kick.spice
 ikick_ref xref.tn xref.tp dc 0 pulse(0 50m 0 20p 20p 60p 1)
 

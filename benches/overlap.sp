@@ -5,7 +5,7 @@
 .include benches/common/macro.spice
 .include benches/common/controls.spice
 .include benches/common/code.spice
-.option num_threads=1 method=trap reltol=1e-4
+.option num_threads=1 method=trap reltol=1e-4 klu
 .include benches/common/kick.spice
 
 .control

@@ -87,7 +87,7 @@ def overlap(folder):
 
 
 KVCO_STEP = 0.05
-SLOPE_VTUNES = (0.0, 0.4, 0.6, 0.8, 1.2)
+SLOPE_POINTS = ("v0.00", "low", "park", "high", "v1.20")   # Vtune rising
 SLOPE_CODES = (0, 32, 63)
 
 
@@ -113,9 +113,9 @@ def kvco(folder):
 
     changes = 0
     for code in SLOPE_CODES:
-        curve = [tank_frequency(folder, code_label(code, v)) for v in SLOPE_VTUNES]
-        for vtune, value in zip(SLOPE_VTUNES, curve):
-            emit(f"f_{code_label(code, vtune)}_ghz", value / 1e9)
+        curve = [tank_frequency(folder, f"w_c{code}_{point}") for point in SLOPE_POINTS]
+        for point, value in zip(SLOPE_POINTS, curve):
+            emit(f"f_w_c{code}_{point}_ghz", value / 1e9)
         changes += slope_sign_changes(curve)
     emit("slope_sign_changes", changes)
 
@@ -270,6 +270,7 @@ def mean_current(folder, label, start_ns=20.0):
 
 def supply(folder):
     emit("idd_ma", mean_current(folder, "supply") * 1e3)
+    emit("idd_low_ma", mean_current(folder, "supply_low") * 1e3)
     emit("idd_off_ua", mean_current(folder, "off") * 1e6)
 
 
@@ -396,18 +397,23 @@ def devvolt(folder):
     devices.devvolt(folder, DEVVOLT_POINTS)
 
 
+def tuning(folder):
+    """The kvco bench's points serve the gain, hand-over and device-voltage figures."""
+    kvco(folder)
+    handover(folder)
+    devvolt(folder)
+
+
 BENCHES = {
     "coverage": coverage,
     "overlap": overlap,
-    "kvco": kvco,
+    "kvco": tuning,
     "prescaler": prescaler,
     "startup": startup,
     "supply": supply,
     "codestep": codestep,
     "extract_match": extract_match,
     "count": count,
-    "devvolt": devvolt,
-    "handover": handover,
     "phase_noise": phase_noise,
 }
 

@@ -90,9 +90,9 @@ def kvco_points(folder, wide_gain, narrow_gain, fold=False):
         write(folder, figures.code_label(32, vtune), vd=tone(centre + wide_gain * (vtune - 0.6)))
         write(folder, figures.code_label(32, vtune, "n"), vd=tone(centre + narrow_gain * (vtune - 0.6)))
     for code in figures.SLOPE_CODES:
-        for vtune in figures.SLOPE_VTUNES:
+        for point, vtune in zip(figures.SLOPE_POINTS, (0.0, 0.4, 0.6, 0.8, 1.2)):
             bend = -2 * wide_gain * max(vtune - 0.8, 0) if fold else 0.0
-            write(folder, figures.code_label(code, vtune),
+            write(folder, f"w_c{code}_{point}",
                   vd=tone(centre - code * 1e6 + wide_gain * (vtune - 0.6) + bend))
 
 
@@ -204,15 +204,18 @@ def test_startup_missing_run_fails(tmp_path):
 
 def test_supply_mean_current(tmp_path, capsys):
     write(tmp_path, "supply", idd=np.full(20000, -5e-3))
+    write(tmp_path, "supply_low", idd=np.full(20000, -3.5e-3))
     write(tmp_path, "off", idd=np.full(20000, -0.7e-6))
     figures.supply(tmp_path)
     found = figures_of(capsys)
     assert found["idd_ma"] == pytest.approx(5.0)
+    assert found["idd_low_ma"] == pytest.approx(3.5)
     assert found["idd_off_ua"] == pytest.approx(0.7)
 
 
 def test_supply_without_off_run_fails(tmp_path):
     write(tmp_path, "supply", idd=np.full(20000, -5e-3))
+    write(tmp_path, "supply_low", idd=np.full(20000, -3.5e-3))
     with pytest.raises(MeasureError):
         figures.supply(tmp_path)
 

@@ -47,14 +47,14 @@ repository that covers it. No limit of the specification was eased.
      - breaks the hand-over
      - The search aims the wide-mode lock at 0.4 to 0.8 V, and the narrow
        segment is sized to reach those frequencies.
-     - ``handover`` bench and its own row ``handover_reach`` at tt, ss_cold
+     - ``kvco`` bench and its own row ``handover_reach`` at tt, ss_cold
        and ff_hot
    * - DR4
      - Switched-off bank nodes pulled to vdd follow the tank swing and peak
        near 1.7 V at ff_hot.
      - oxide reliability
      - Off nodes biased at about 0.7 V from kit resistors, on nodes at vss.
-     - ``devvolt`` bench and its own row ``device_voltage`` (at most 1.5 V at
+     - ``kvco`` bench and its own row ``device_voltage`` (at most 1.5 V at
        every corner, codes 0 and 63, Vtune 0 and 1.2 V, both modes, every MOS
        device)
    * - DR5
@@ -303,7 +303,7 @@ below. Each change is covered by the rows and tests named.
    * - A new output pin, vpark, brings out the park level, and the user holds
        vtune on it during band select.
      - The park level and the hold level must be one voltage.
-     - ``handover`` reads vpark from its operating point and fails if Vtune
+     - ``kvco`` reads vpark from its operating point and fails if Vtune
        is held elsewhere
    * - The benches simulate the core from Magic's extraction with fingers and
        resistor segments merged (``layout/reduce_extraction.py``).

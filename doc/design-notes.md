@@ -77,7 +77,8 @@ The failures below were met in this order.
 | After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waits 28 reference cycles after each code step (codestep bench, section 4). |
 | The count bench's known-window tests failed after the code-step figure was added. | The code-step script named its 40 ns frequency window WINDOW_NS, which replaced the count's 320 ns window of the same name in the same module. | The code-step window is STEP_WINDOW_NS. |
 | The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
-| The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Not fixed; the run stands in `signoff/pending` as `run_budget`. |
+| The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Every transient deck runs on ngspice's KLU solver, which gave the same waveform (the same frequency to 1e-11 on a 30 ns point at tt) in 12.1 s against 18.5 s. The hand-over and device-voltage points are taken from the kvco bench's own points (31 points a run against 48 in three benches). The phase-noise deck stays on the default solver because ngspice has no .noise with KLU. |
+| The folded kvco bench read a wide-mode gain of -79.7 MHz/V at tt against -97.2 the run before. | Its gain points came after the code-step neighbours and did not set the code again, so they ran at code 62. | The gain loop sets code 32 first. |
 
 ## 3 Length of a Frequency Point
 

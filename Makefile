@@ -105,6 +105,11 @@ check: all
 pushing:
 	$(PYTHON) -m meas.pushing $(BUILD)/signoff/nowtune/spec/coverage
 
+# CPU-minutes and span of each bench of the last signoff run
+.PHONY: runtime
+runtime:
+	$(PYTHON) -m meas.runtime $(BUILD)/signoff/nowtune/spec
+
 # ---- long records ------------------------------------------------------------
 CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt

@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------
+# test_results.py : datasheet tables from sign-off run files
+# ---------------------------------------------------------------------------
+import json
+import os
+
+import pytest
+
+from meas import results
+from meas.waveform import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+COVERAGE_LOW = {"name": "coverage_low", "figure": "coverage.f_low_ghz", "max": 1.472, "unit": "GHz",
+                "about": "lowest frequency"}
+KVCO_RATIO = {"name": "kvco_ratio", "figure": "kvco.kvco_ratio", "min": 0.25, "max": 0.5,
+              "about": "narrow over wide"}
+MODEL_MATCH = {"name": "model_match", "figure": "model.model_error_pct", "max": 1, "unit": "%"}
+PHASE_NOISE = {"name": "phase_noise", "figure": "phase_noise.pn_1mhz_dbc", "max": -110,
+               "unit": "dBc/Hz", "stretch": True}
+
+
+def entries(*values):
+    return [{"where": f"point {index}", "value": value, "unit": "", "netlist": "schematic"}
+            for index, value in enumerate(values)]
+
+
+def bench_run(folder, bench, header="* nowtune_core, extracted by the project"):
+    run = folder / bench / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(f"* The cells of bench {bench}\n{header}\n.subckt nowtune_core tp tn\n")
+
+
+# ---- values.csv -------------------------------------------------------------------
+
+def test_values_known_answer():
+    values = results.read_values(os.path.join(CASES, "results_values.csv"))
+    assert [entry["value"] for entry in values["coverage_low"]] == [1.40, 1.45, 1.32]
+    assert values["kvco_ratio"][1]["where"] == "ss_cold"
+    assert values["phase_noise"][0]["unit"] == "dBc/Hz"
+
+
+def test_worst_of_the_case_file():
+    values = results.read_values(os.path.join(CASES, "results_values.csv"))
+    low = results.worst(values["coverage_low"], high=1.472)
+    assert (low["value"], low["where"]) == (1.45, "ff_hot temp=110 vdd=1.26")
+    ratio = results.worst(values["kvco_ratio"], low=0.25, high=0.5)
+    assert (ratio["value"], ratio["where"]) == (0.27, "ss_cold")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    assert results.worst(entries(1.40, 1.45, 1.32)[::order], high=1.472)["value"] == 1.45
+    assert results.worst(entries(88.9, 88.3, 89.4)[::order], low=30)["value"] == 88.3
+    assert results.worst(entries(0.44, 0.27, 0.46)[::order], low=0.25, high=0.5)["value"] == 0.27
+    assert results.worst(entries(0.44, 0.29, 0.49)[::order], low=0.25, high=0.5)["value"] == 0.49
+
+
+def test_worst_keeps_the_first_of_equals():
+    picked = results.worst(entries(4.0, 4.0, 4.0), low=3.999, high=4.001)
+    assert picked["where"] == "point 0"
+
+
+def test_values_missing_file_fails():
+    with pytest.raises(MeasureError, match="no such file"):
+        results.read_values(os.path.join(CASES, "no_such_values.csv"))
+
+
+def test_values_garbled_line_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        results.read_values(os.path.join(CASES, "results_garbled.csv"))
+
+
+def test_values_row_with_no_value_fails():
+    with pytest.raises(MeasureError, match="count has no value"):
+        results.read_values(os.path.join(CASES, "results_no_value.csv"))
+
+
+def test_values_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ncoverage_low,1.4\n")
+    with pytest.raises(MeasureError, match="header"):
+        results.read_values(str(path))
+
+
+# ---- post.log and search log ---------------------------------------------------------
+
+def test_figures_skip_notes_and_fail_on_garbled(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("# worst vgs at w_c0: x1\nv_max_v = 1.28\n")
+    assert results.read_figures(str(path)) == {"v_max_v": 1.28}
+    path.write_text("v_max_v = 1.28\nngspice stopped\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        results.read_figures(str(path))
+
+
+def test_search_log_needs_every_figure(tmp_path):
+    path = tmp_path / "search.log"
+    path.write_text("search_cycles = 1227\nwindows = 7\n")
+    with pytest.raises(MeasureError, match="first_window_cycles"):
+        results.read_search(str(path))
+
+
+def test_timing_rows_check_the_window_against_the_parameter():
+    parameters = {"SETTLE_LONG": 128, "WINDOW_LONG": 128, "SETTLE_CODE": 28}
+    search = {"search_cycles": 1227, "windows": 7, "first_window_cycles": 128,
+              "window_cycles": 128, "step_cycles": 33}
+    rows = results.timing_rows(parameters, search)
+    assert rows[-1][2:] == ["1227", "24.54"]
+    with pytest.raises(MeasureError, match="64-cycle window"):
+        results.timing_rows(parameters, dict(search, window_cycles=64))
+
+
+def test_parameters_of_the_logic():
+    parameters = results.read_parameters(results.BANDSEL)
+    assert parameters["WINDOW_LONG"] == 128
+    assert parameters["WINDOW_SHORT"] == 16
+
+
+# ---- wording ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where, text", [
+    ("ff_hot temp=-40 vdd=1.14", "ff_hot, -40 C, 1.14 V"),
+    ("ss_cold sample 2", "ss_cold, sample 2"),
+    ("ss_cold code=63 legs=2", "ss_cold, code 63, en = 11"),
+    ("ss_cold code=0 legs=1", "ss_cold, code 0, en = 01"),
+    ("the bounding box of nowtune_core", "the bounding box of nowtune_core"),
+])
+def test_where_text(where, text):
+    assert results.where_text(where) == text
+
+
+def test_limit_text():
+    assert results.limit_text(COVERAGE_LOW) == "at most 1.472 GHz"
+    assert results.limit_text(KVCO_RATIO) == "0.25 to 0.5"
+    assert results.limit_text({"min": 16, "max": 16, "unit": "cycles"}) == "exactly 16 cycles"
+
+
+def test_point_text_and_garbled_point():
+    assert results.point_text("n_c32_v0.60") == "code 32, vtune 0.60 V, narrow"
+    with pytest.raises(MeasureError):
+        results.point_text("c32_v0.60")
+
+
+def test_table_escapes_markup():
+    text = results.list_table("", ["a", "b"], [["``row_name``", "|f(x)| * 2"]])
+    assert "``row_name``" in text
+    assert r"\|f(x)\| \* 2" in text
+
+
+# ---- circuit of a row ---------------------------------------------------------------
+
+def test_source_extracted_and_schematic(tmp_path):
+    bench_run(tmp_path, "kvco")
+    bench_run(tmp_path, "cv", header="* nowtune_core")
+    assert results.bench_source(str(tmp_path), "kvco", {"schematic"}) == "extracted core"
+    assert results.bench_source(str(tmp_path), "cv", {"schematic"}) == "schematic"
+    assert results.bench_source(str(tmp_path), "model", set()) == "model"
+
+
+def test_source_unknown_fails(tmp_path):
+    bench_run(tmp_path, "kvco", header="* nowtune_var")
+    with pytest.raises(MeasureError, match="names no nowtune_core"):
+        results.bench_source(str(tmp_path), "kvco", {"schematic"})
+    with pytest.raises(MeasureError, match="netlist is unknown"):
+        results.bench_source(str(tmp_path), "supply", {"schematic"})
+
+
+# ---- rows against the report ------------------------------------------------------------
+
+def report(items, notes=()):
+    return "OPEN", {item["name"]: item for item in items}, list(notes), {}
+
+
+def test_characteristics_known_rows(tmp_path):
+    bench_run(tmp_path, "coverage")
+    bench_run(tmp_path, "phase_noise")
+    values = results.read_values(os.path.join(CASES, "results_values.csv"))
+    rows = results.characteristics(
+        [COVERAGE_LOW, MODEL_MATCH, PHASE_NOISE], values,
+        report([{"name": "coverage_low", "status": "pass"},
+                {"name": "model_match", "status": "fail", "pending": "not built yet: the model"}],
+               ["stretch row phase_noise, met on the schematic: -129.4 dBc/Hz"]),
+        {"nowtune:spec:model_match": "not built yet: the model"}, str(tmp_path), "nowtune")
+    assert rows[0][3:] == ["1.45 GHz", "ff_hot, 110 C, 1.26 V", "1.32 to 1.45 (3 values)",
+                           "extracted core", "met"]
+    assert rows[1][3] == rows[1][7] == "not built yet"
+    assert rows[2][3] == "-129.4 dBc/Hz" and rows[2][7] == "met (stretch)"
+
+
+def test_row_without_value_must_be_pending(tmp_path):
+    values = results.read_values(os.path.join(CASES, "results_values.csv"))
+    with pytest.raises(MeasureError, match="model_match has no value"):
+        results.characteristics(
+            [MODEL_MATCH], values,
+            report([{"name": "model_match", "status": "fail"}]), {}, str(tmp_path), "nowtune")
+
+
+def test_row_missing_from_report_fails(tmp_path):
+    bench_run(tmp_path, "coverage")
+    values = results.read_values(os.path.join(CASES, "results_values.csv"))
+    with pytest.raises(MeasureError, match="not in the report"):
+        results.characteristics([COVERAGE_LOW], values, report([]), {}, str(tmp_path), "nowtune")
+
+
+def test_failed_row_with_value_is_not_met(tmp_path):
+    bench_run(tmp_path, "coverage")
+    values = results.read_values(os.path.join(CASES, "results_values.csv"))
+    rows = results.characteristics([COVERAGE_LOW], values,
+                                   report([{"name": "coverage_low", "status": "fail"}]),
+                                   {}, str(tmp_path), "nowtune")
+    assert rows[0][7] == "not met"
+
+
+def test_report_garbled_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": {}}))
+    with pytest.raises(MeasureError, match="not a signoff report"):
+        results.read_report(str(path))
+    path.write_text("{")
+    with pytest.raises(MeasureError, match="not a signoff report"):
+        results.read_report(str(path))

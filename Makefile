@@ -80,7 +80,7 @@ layout-png: $(BUILD)/layout/nowtune_core.gds
 	  -rd gds=$< -rd png=$(RECORDS)/core_layout.png
 
 # ---- everything from source ------------------------------------------------
-.PHONY: all test signoff check clean
+.PHONY: all test signoff check clean datasheet plots plot-waves plot-tuning
 all: netlist layout extraction $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \
     $(BUILD)/cosim/count_probe.vvp
 
@@ -166,3 +166,39 @@ backcalc: all
 	@mkdir -p $(RECORDS)
 	$(PYTHON) -m meas.backcalc tt $(BACKCALC)/extracted/spec/backcalc/tt \
 	  $(BACKCALC)/schematic/spec/backcalc/tt $(BUILD)/extracted/nowtune_core.spice $(RECORDS)/backcalc_tt
+
+# ---- datasheet ----------------------------------------------------------------
+# The tables and plots are drawn from a sign-off run folder, by default the
+# last run here, and the tuning curves from the model's parameter files.
+RUN       ?= $(BUILD)/signoff/nowtune/spec
+RUN_LABEL ?=
+MODEL_RTL ?= rtl/nowtune_model.sv rtl/nowtune_bandsel.sv
+PARAMS    ?= rtl/params
+DOC_BUILD := $(BUILD)/doc
+LABEL_ARG  = $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
+
+datasheet: $(DOC_BUILD)/search_time.log
+	$(PYTHON) -m meas.results $(RUN) doc/results.rst --search $< $(LABEL_ARG)
+
+$(DOC_BUILD)/search_time.log: benches/search_time.sv rtl/nowtune_bandsel.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s search_time -o $(DOC_BUILD)/search_time.vvp $^
+	vvp -n $(DOC_BUILD)/search_time.vvp > $@.part
+	mv $@.part $@
+
+plots: plot-waves plot-tuning
+
+plot-waves:
+	$(PYTHON) -m meas.plots waves $(RUN) $(RECORDS) $(LABEL_ARG)
+
+plot-tuning:
+	@mkdir -p $(DOC_BUILD)
+	@for file in $(MODEL_RTL) $(foreach corner,$(CORNERS),$(PARAMS)/nowtune_$(corner).params); do \
+	  [ -s $$file ] || { echo "no $$file: the model and its fitted parameters are needed"; exit 1; }; \
+	done
+	for corner in $(CORNERS); do \
+	  iverilog -g2012 -s model_curves -DMODEL_PARAMS=\"$(PARAMS)/nowtune_$$corner.params\" \
+	    -o $(DOC_BUILD)/model_curves.vvp benches/model_curves.sv $(MODEL_RTL) || exit 1; \
+	  vvp -n $(DOC_BUILD)/model_curves.vvp > $(DOC_BUILD)/model_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m meas.plots tuning $(DOC_BUILD) $(RECORDS) --label "model, $(PARAMS)"

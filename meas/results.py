@@ -544,10 +544,10 @@ def build(run, core_run, search_path=None, label=None, root="."):
     locked = [spec for spec in specs if spec["origin"] == limits_file]
     own = [spec for spec in specs if spec["origin"] != limits_file]
     core_specs = read_specs(CORE_CONFIG, root)
-    known = {spec["name"] for spec in specs}
-    stray = sorted(set(values) - known)
-    if stray:
-        raise MeasureError(f"values.csv holds rows that no configuration names: {', '.join(stray)}")
+    for found, named, config in ((values, specs, MACRO_CONFIG), (core_values, core_specs, CORE_CONFIG)):
+        stray = sorted(set(found) - {spec["name"] for spec in named})
+        if stray:
+            raise MeasureError(f"values.csv holds rows that {config} does not name: {', '.join(stray)}")
 
     parameters = read_parameters(os.path.join(root, BANDSEL))
     search = read_search(search_path) if search_path else None

@@ -217,7 +217,7 @@ The rows judged on the drawn core alone are listed below.
 
 Adjacent codes overlap in wide mode (row ``overlap``), so every frequency of
 the band is reached by at least one code. The tuning curves of all 64 codes at tt, ss_cold and ff_hot
-on the model are not built yet. `make plots` draws them into
+on the model are not built yet. ``make plots`` draws them into
 ``records/tuning_model.png`` from the model and its fitted parameter files.
 
 The record below is ``make tank CORNER=ss_cold``, every code at Vtune 0, 0.6

@@ -460,7 +460,7 @@ def supply_rows(run, corners):
     for corner in corner_folders(run, "supply", corners):
         figures = read_figures(os.path.join(run, "supply", corner, "post.log"))
         try:
-            rows.append([corner, number(figures["idd_ma"], 4), "not measured",
+            rows.append([corner, number(figures["idd_ma"], 4), number(figures["idd_low_ma"], 4),
                          number(figures["idd_off_ua"], 3)])
         except KeyError as error:
             raise MeasureError(f"supply at {corner}: no {error}") from None

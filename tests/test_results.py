@@ -263,7 +263,7 @@ POST_LOGS = {
                  "tail_margin_mv = 132.8\n",
     "phase_noise": "f_osc_ghz = 1.538\nswing_pk_v = 0.829\nnoise_density_pa_rthz = 18.8\n"
                    "pn_1mhz_dbc = -129.4\n",
-    "supply": "idd_ma = 6.08\nidd_off_ua = 0.098\n",
+    "supply": "idd_ma = 6.08\nidd_low_ma = 4.83\nidd_off_ua = 0.098\n",
 }
 
 

@@ -112,7 +112,7 @@ MODE    ?= wide
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
-.PHONY: tank kvco length crossings backcalc
+.PHONY: tank kvco length crossings backcalc model bandsel
 tank: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
@@ -132,7 +132,7 @@ kvco: all
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/signoff
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel
 
 # CI's 30 ns frequency points against 200 ns ones at the band ends
 length: all
@@ -166,3 +166,28 @@ backcalc: all
 	@mkdir -p $(RECORDS)
 	$(PYTHON) -m meas.backcalc tt $(BACKCALC)/extracted/spec/backcalc/tt \
 	  $(BACKCALC)/schematic/spec/backcalc/tt $(BUILD)/extracted/nowtune_core.spice $(RECORDS)/backcalc_tt
+
+# ---- model ------------------------------------------------------------------
+# The fitted parameters of each corner are committed, because the logic
+# benches read them at every corner without running the fit.
+PARAMS    := rtl/params
+MODEL_RUN  = $(BUILD)/model_$(CORNER)
+MODEL_DIR  = $(MODEL_RUN)/spec/model/$(CORNER)
+
+model: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	signoff sim signoff/nowtune.toml model --corner $(CORNER) --out $(MODEL_RUN)
+	@[ -s $(MODEL_DIR)/nowtune_$(CORNER).params ] || \
+	  { echo "the model bench wrote no parameters; see $(MODEL_DIR)/command.log"; exit 1; }
+	@mkdir -p $(PARAMS) $(RECORDS)
+	cp $(MODEL_DIR)/nowtune_$(CORNER).params $(PARAMS)/nowtune_$(CORNER).params
+	$(PYTHON) -m meas.model record $(MODEL_DIR) $(RECORDS)/model_$(CORNER)
+
+bandsel:
+	@[ -n "$(TARGET)" ] || { echo "give a target, for example make bandsel TARGET=1.575G"; exit 2; }
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	@[ -s $(PARAMS)/nowtune_$(CORNER).params ] || \
+	  { echo "no $(PARAMS)/nowtune_$(CORNER).params; run make model CORNER=$(CORNER)"; exit 1; }
+	$(PYTHON) -m meas.model bandsel $(TARGET) $(PARAMS)/nowtune_$(CORNER).params

@@ -27,7 +27,7 @@ aconvert_in [clk_ref rst_n low measure high low low low low low low low low low 
 +           [d_clk d_rst d_start d_measure d_short t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d_fdiv] to_logic
 alogic [d_clk d_rst d_start d_measure d_short t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d_fdiv]
 +      [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
-+       d_busy d_done d_hold d_window] bandsel
++       d_busy d_done d_hold d_error d_range d_window] bandsel
 aconvert_out [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done
 +             d_window]
 +            [b5_s b4_s b3_s b2_s b1_s b0_s c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done window] to_analog

@@ -16,6 +16,8 @@ module count_probe (
     output logic        busy,
     output logic        done,
     output logic        hold_vtune,
+    output logic        error,
+    output logic        out_of_range,
     output logic        window
 );
 

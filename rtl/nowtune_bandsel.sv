@@ -8,7 +8,8 @@ module nowtune_bandsel #(
     parameter int WINDOW_SHORT = 16,   // reference cycles with short_win
     parameter int SETTLE_LONG  = 128,  // start-up and Vtune settling before the first window
     parameter int SETTLE_SHORT = 8,
-    parameter int SETTLE_CODE  = 28    // bank off lines after a code step (codestep bench)
+    parameter int SETTLE_CODE  = 28,   // bank off lines after a code step (codestep bench)
+    parameter int STOP_WAIT    = 8     // a stop handshake not back by then means fdiv stopped
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -21,10 +22,18 @@ module nowtune_bandsel #(
     output logic [10:0] count,
     output logic        busy,
     output logic        done,
-    output logic        hold_vtune
+    output logic        hold_vtune,
+    output logic        error,
+    output logic        out_of_range
 );
 
     localparam logic [10:0] COUNT_MAX = '1;
+    localparam logic [5:0]  CODE_MID  = 6'd32;
+    localparam logic [5:0]  CODE_LOW  = 6'd63;
+
+    // The stop takes two fdiv edges and two clk_ref edges to come back, so
+    // the count is not read in the first three cycles after the window.
+    localparam int STOP_READ = STOP_WAIT - 4;
 
     // ========================================================================
     // Counting domain (fdiv)
@@ -62,6 +71,8 @@ module nowtune_bandsel #(
     logic [7:0]  timer;
     logic        long_window;
     logic        run_meta, run_back, seen_run;
+    logic        start_last, measure_last;
+    logic        start_rise, measure_rise;
     logic [10:0] count_next;
     logic        have_next;
     logic [11:0] distance_code, distance_next;
@@ -76,6 +87,21 @@ module nowtune_bandsel #(
             run_back <= run_meta;
         end
     end
+
+    // request edges
+    // A request that is high when reset is released counts as a rising edge.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            start_last   <= 1'b0;
+            measure_last <= 1'b0;
+        end else begin
+            start_last   <= start;
+            measure_last <= measure;
+        end
+    end
+
+    assign start_rise   = start && !start_last;
+    assign measure_rise = measure && !measure_last;
 
     // nearer of the final code and the next one down in frequency
     assign distance_code = (count >= target) ? {1'b0, count - target}
@@ -93,44 +119,53 @@ module nowtune_bandsel #(
             long_window  <= 1'b1;
             window_open  <= 1'b0;
             seen_run     <= 1'b0;
-            band         <= 6'd32;
+            band         <= CODE_MID;
             count        <= '0;
             count_next   <= '0;
             have_next    <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
             hold_vtune   <= 1'b0;
+            error        <= 1'b0;
+            out_of_range <= 1'b0;
         end else begin
             case (state)
 
                 // ---- wait for a request --------------------------------------
                 IDLE: begin
-                    if (start || measure) begin
-                        searching    <= start;
+                    if (start_rise || measure_rise) begin
+                        searching    <= start_rise;
                         final_window <= 1'b0;
-                        long_window  <= start || !short_win;
+                        long_window  <= start_rise || !short_win;
                         bit_index    <= 3'd5;
                         have_next    <= 1'b0;
                         busy         <= 1'b1;
                         done         <= 1'b0;
-                        hold_vtune   <= start;
-                        if (start)
-                            band <= 6'd32;
-                        timer <= (short_win && !start) ? 8'(SETTLE_SHORT - 1)
-                                                       : 8'(SETTLE_LONG - 1);
+                        error        <= 1'b0;
+                        out_of_range <= 1'b0;
+                        hold_vtune   <= start_rise;
+                        if (start_rise)
+                            band <= CODE_MID;
+                        timer <= (short_win && !start_rise) ? 8'(SETTLE_SHORT - 1)
+                                                            : 8'(SETTLE_LONG - 1);
                         state <= SETTLE;
                     end
                 end
 
                 // ---- oscillator, Vtune or bank settling ----------------------
+                // A stop still pending at the end of the wait comes from a fdiv
+                // that stopped inside an earlier window.
                 SETTLE: begin
-                    if (timer == 0 && !run_back) begin
+                    if (timer != 0) begin
+                        timer <= timer - 8'd1;
+                    end else if (run_back) begin
+                        count <= '0;
+                        state <= DECIDE;
+                    end else begin
                         window_open <= 1'b1;
                         seen_run    <= 1'b0;
                         timer <= long_window ? 8'(WINDOW_LONG - 1) : 8'(WINDOW_SHORT - 1);
                         state <= OPEN;
-                    end else if (timer != 0) begin
-                        timer <= timer - 8'd1;
                     end
                 end
 
@@ -140,7 +175,7 @@ module nowtune_bandsel #(
                         seen_run <= 1'b1;
                     if (timer == 0) begin
                         window_open <= 1'b0;
-                        timer <= 8'd3;
+                        timer <= 8'(STOP_WAIT - 1);
                         state <= CLOSE;
                     end else begin
                         timer <= timer - 8'd1;
@@ -148,27 +183,42 @@ module nowtune_bandsel #(
                 end
 
                 // The count is read only once the stop has come back through both
-                // synchronisers, so the counting domain no longer moves it.
+                // synchronisers, so the counting domain no longer moves it. A
+                // window in which fdiv never ran, or whose stop does not come
+                // back, reads zero.
                 CLOSE: begin
                     if (run_back)
                         seen_run <= 1'b1;
-                    if (timer != 0)
-                        timer <= timer - 8'd1;
-                    else if (!run_back) begin
-                        count <= (seen_run || run_back) ? edges : 11'd0;
+                    if (timer <= 8'(STOP_READ) && !run_back) begin
+                        count <= seen_run ? edges : 11'd0;
                         state <= DECIDE;
+                    end else if (timer == 0) begin
+                        count <= '0;
+                        state <= DECIDE;
+                    end else begin
+                        timer <= timer - 8'd1;
                     end
                 end
 
                 // ---- next trial code or finish -------------------------------
                 DECIDE: begin
-                    if (!searching) begin
+                    if (count == 0) begin
+                        if (searching)
+                            band <= CODE_MID;
+                        error      <= 1'b1;
+                        busy       <= 1'b0;
+                        done       <= 1'b1;
+                        hold_vtune <= 1'b0;
+                        state      <= IDLE;
+                    end else if (!searching) begin
                         busy  <= 1'b0;
                         done  <= 1'b1;
                         state <= IDLE;
                     end else if (final_window) begin
-                        if (have_next && distance_next < distance_code && band != 6'd63)
+                        if (have_next && distance_next < distance_code && band != CODE_LOW)
                             band <= band + 6'd1;
+                        out_of_range <= (band == 6'd0 && count < target)
+                                     || (band == CODE_LOW && count > target);
                         busy       <= 1'b0;
                         done       <= 1'b1;
                         hold_vtune <= 1'b0;

@@ -46,6 +46,23 @@ $(BUILD)/cosim/count_probe.vvp: benches/count_probe.sv rtl/nowtune_bandsel.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s count_probe -o $@ $^
 
+$(BUILD)/logic/logic_tb.vvp: rtl/nowtune_bandsel.sv rtl/nowtune_model.sv benches/logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s logic_tb -o $@ $^
+
+$(BUILD)/logic/reset_x.vvp: rtl/nowtune_bandsel.sv benches/reset_x.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s reset_x -o $@ $^
+
+# self-checking bench on the model and reset from unknown state; each
+# prints the figures that signoff judges
+.PHONY: logic reset-x
+logic: $(BUILD)/logic/logic_tb.vvp
+	vvp -n $<
+
+reset-x: $(BUILD)/logic/reset_x.vvp
+	vvp -n $<
+
 # ---- layout -----------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -82,7 +99,7 @@ layout-png: $(BUILD)/layout/nowtune_core.gds
 # ---- everything from source ------------------------------------------------
 .PHONY: all test signoff check clean
 all: netlist layout extraction $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \
-    $(BUILD)/cosim/count_probe.vvp
+    $(BUILD)/cosim/count_probe.vvp $(BUILD)/logic/logic_tb.vvp $(BUILD)/logic/reset_x.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -132,7 +149,7 @@ kvco: all
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/signoff
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/signoff
 
 # CI's 30 ns frequency points against 200 ns ones at the band ends
 length: all

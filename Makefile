@@ -54,14 +54,17 @@ $(BUILD)/logic/reset_x.vvp: rtl/nowtune_bandsel.sv benches/reset_x.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s reset_x -o $@ $^
 
-# self-checking bench on the model and reset from unknown state; each
-# prints the figures that signoff judges
-.PHONY: logic reset-x
+# self-checking bench on the model, reset from unknown state, and the
+# OpenROAD flow; each prints the figures that signoff judges
+.PHONY: logic reset-x flow
 logic: $(BUILD)/logic/logic_tb.vvp
 	vvp -n $<
 
 reset-x: $(BUILD)/logic/reset_x.vvp
 	vvp -n $<
+
+flow:
+	PYTHON=$(PYTHON) flow/run.sh
 
 # ---- layout -----------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -149,7 +152,7 @@ kvco: all
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/signoff
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff
 
 # CI's 30 ns frequency points against 200 ns ones at the band ends
 length: all

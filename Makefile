@@ -46,6 +46,26 @@ $(BUILD)/cosim/count_probe.vvp: benches/count_probe.sv rtl/nowtune_bandsel.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s count_probe -o $@ $^
 
+$(BUILD)/logic/logic_tb.vvp: rtl/nowtune_bandsel.sv rtl/nowtune_model.sv benches/logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s logic_tb -o $@ $^
+
+$(BUILD)/logic/reset_x.vvp: rtl/nowtune_bandsel.sv benches/reset_x.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s reset_x -o $@ $^
+
+# self-checking bench on the model, reset from unknown state, and the
+# OpenROAD flow; each prints the figures that signoff judges
+.PHONY: logic reset-x flow
+logic: $(BUILD)/logic/logic_tb.vvp
+	vvp -n $<
+
+reset-x: $(BUILD)/logic/reset_x.vvp
+	vvp -n $<
+
+flow:
+	PYTHON=$(PYTHON) flow/run.sh
+
 # ---- layout -----------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -82,7 +102,7 @@ layout-png: $(BUILD)/layout/nowtune_core.gds
 # ---- everything from source ------------------------------------------------
 .PHONY: all test signoff check clean datasheet plots plot-waves plot-tuning
 all: netlist layout extraction $(BUILD)/spice/nowtune_ref.spice $(BUILD)/cosim/nowtune_bandsel.vvp \
-    $(BUILD)/cosim/count_probe.vvp
+    $(BUILD)/cosim/count_probe.vvp $(BUILD)/logic/logic_tb.vvp $(BUILD)/logic/reset_x.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -137,7 +157,7 @@ kvco: all
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel
 
 # CI's 30 ns frequency points against 200 ns ones at the band ends
 length: all

@@ -83,7 +83,7 @@ MACRO_DECK = Deck("""\
 .include "@root/benches/common/macro.spice"
 .include "@root/benches/common/controls.spice"
 .include "@root/benches/common/code.spice"
-.option num_threads=1 method=trap reltol=1e-4 klu
+.option num_threads=1 method=trap reltol=1e-4
 .include "@root/benches/common/kick.spice"
 
 .control
@@ -124,7 +124,7 @@ BANK_DECK = Deck("""\
 """ + DRIVE + """\
 ven0 en0 0 {vdd}
 xbank tp tn b5 b4 b3 b2 b1 b0 en0 vdd 0 nowtune_bank
-.option num_threads=1 method=trap reltol=1e-4 klu
+.option num_threads=1 method=trap reltol=1e-4
 
 .control
 set num_threads=1
@@ -157,7 +157,7 @@ vmode mode_s  0 {vdd * wide}
 rtun  vtune_s vtune 1k
 rmode mode_s  mode  1k
 xvar tp tn vtune mode vpark ivar vdd 0 nowtune_var
-.option num_threads=1 method=trap reltol=1e-4 klu
+.option num_threads=1 method=trap reltol=1e-4
 
 .control
 set num_threads=1

@@ -79,6 +79,13 @@ The failures below were met in this order.
 | The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
 | The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Every transient deck runs on ngspice's KLU solver, which gave the same waveform (the same frequency to 1e-11 on a 30 ns point at tt) in 12.1 s against 18.5 s. The hand-over and device-voltage points are taken from the kvco bench's own points (31 points a run against 48 in three benches). The phase-noise deck stays on the default solver because ngspice has no .noise with KLU. |
 | The folded kvco bench read a wide-mode gain of -79.7 MHz/V at tt against -97.2 the run before. | Its gain points came after the code-step neighbours and did not set the code again, so they ran at code 62. | The gain loop sets code 32 first. |
+| A model whose fixed capacitance came from one macro point missed the extracted macro by 1.9 % (fixed part from code 16) or 3.5 % (from code 48). | The tank in oscillation sees about 12 % less capacitance per code than the schematic bank leaf: about 7 % is Magic's wiring on the bank's off nodes (3.7 fF across each switch), the rest the pair's large-signal capacitance at the third harmonic and the common-mode ripple at twice the frequency. | The fit takes the fixed capacitance and one scale of the bank and varactor together from macro points at codes 16 and 48; the bit ratios and the varactor curves still come from the leaves (section 8). |
+| The model's search of 221 targets took 61 s in Icarus. | The frequency was recomputed at every fdiv edge. | It is recomputed only when a control changes: about 7 s. |
+| The varactor leaf deck of the model lost its bias setting between points. | ngspice's `reset` drops `alter` changes, and a value held in a vector is lost across `op` runs. | The deck uses `alterparam` and keeps the value in a string variable. |
+| With KLU, the model bench stopped on its own check for a singular matrix. | KLU reports a singular matrix on the first operating-point attempt of the macro (AC-coupled divider inputs, extraction islands) and recovers by gmin stepping; the default solver pivots past it silently. | The model's decks stay on the default solver. |
+| The first error output of the logic crossed clock domains outside the synchronisers (11 paths from the fdiv counter to `error`, found by the flow's crossing check). | `error` was set from the counter's value in the clk_ref domain. | A count of zero, read after the synchronised stop, is the only error condition. |
+| The logic did not fit a 150 um die (119 % utilisation), and routing took 8.5 CPU-minutes. | The logic maps to about 930 cells, and the platform's routing tracks miss the cells' pin grid (324 violations in the first router iteration). | Area mapping, a 180 um die with a 140 um core, tracks at 0.48 and 0.42 um and a global-routing adjustment of 0.3: about 2.5 CPU-minutes. |
+| Icarus would not pass a string parameter down to the model, and ended some benches with a line that could not be parsed. | Icarus 13 binds no typed string parameter passed through two levels, and prints `$finish called` on a plain `$finish`. | The parameter file comes in as a macro or by `defparam` from the top, and the benches end with `$finish(0)`. |
 
 ## 3 Length of a Frequency Point
 
@@ -213,3 +220,46 @@ compared the same way (`netgen -batch lvs` on the old and new netlists) and
 matched. The bank and the varactor were redrawn together with changes to
 their circuits, so their drawings were checked by the LVS of the drawn core
 instead.
+
+## 8 Model and its Fit
+
+The model (`rtl/nowtune_model.sv`) computes f = 1/(2 pi sqrt(L C)) with
+C = C_fixed + s (sum of b_k C_bit[k] + C_var(vtune, mode)), where the six bit
+capacitances are the on-minus-off differential capacitance of the bank leaf
+and C_var is the varactor leaf's swing-averaged capacitance against vtune in
+each mode. Both leaves are driven by a sinusoid of the settled tank swing,
+centre-tap level and frequency, taken from two macro points at codes 16 and
+48. Those two points also give C_fixed and the one scale s. The macro points
+at codes 0, 32 and 63, on which `model_match` is judged, are compared and
+never fitted.
+
+The scale s is needed because the tank in oscillation sees about 12 % less
+capacitance per code than the schematic bank leaf. About 7 % of that is the
+layout's wiring on the bank's off nodes, which the leaf does not have, and
+the rest is the pair's large-signal capacitance. With the fixed part from one
+macro point and no scale, the model missed the extracted macro by 1.9 to
+3.5 %. The fit is therefore a block fit of the bank and varactor shapes plus
+a two-point calibration on the macro, not a fit from block runs alone.
+
+The bit capacitances come from the bank's schematic leaf, so a slip in the
+bank schematic moves the model away from the extracted core, which is how
+the planted bank fault is caught (`model_match` read 6.64 % at tt and 6.95 %
+at ss_cold with one bit-4 switch off its bit line, local runs of the bench).
+The model does not carry the bank's settling after a code step; the
+`code_step` row shows 0.078 counts left after the logic's 28-cycle wait.
+
+The figures of `make model` at each corner (extracted core) are listed below.
+
+| corner | model_error_pct | overlap_min_pct | misses of 221 | half-window margin (MHz) | hand-over margin (MHz) |
+|---|---|---|---|---|---|
+| tt | 0.117 | 88.40 | 0 | 5.26 | 0.72 |
+| ss_cold | 0.231 | 87.84 | 0 | 3.56 | -0.069 |
+| ff_hot | 0.066 | 88.93 | 0 | 3.82 | 0.68 |
+
+The hand-over margin over every code misses by 0.069 MHz at ss_cold, code
+63, where the transistor row at codes 0, 32 and 63 reads +0.23 MHz. The
+difference is within the model's error, so the model cannot settle it, and it
+stands in `signoff/pending`. In narrow mode at vtune = vpark the varactor leaf
+reads about 3 fF more than in wide mode (about 0.5 MHz), because the wide
+segment's control node sees the 1 kohm vtune drive in wide mode and the
+vpark capacitor in narrow mode; the model carries that jump.

@@ -39,7 +39,7 @@ foreach legs 1 2
     alterparam tune_v = $vt
     reset
     save lo_p lo_n fdiv xdut.xdiv.xmaster1.tail @n.xtail_copy.nsg13_lv_nmos[vdss]
-    tran 10p 70n
+    tran 10p 64n
     let vlo = v(lo_p) - v(lo_n)
     let fdiv = v(fdiv)
     let tail = v(xdut.xdiv.xmaster1.tail)

@@ -5,7 +5,8 @@
 .include benches/common/macro.spice
 .include benches/common/controls.spice
 .include benches/common/code.spice
-.option num_threads=1 method=trap reltol=1e-4 klu
+* The default solver, because ngspice runs no .noise on KLU
+.option num_threads=1 method=trap reltol=1e-4
 
 .csparam case_legs = {legs}
 .csparam case_code = {code}
@@ -46,7 +47,7 @@ setplot const
 alterparam noise_sigma = $sigma_value
 reset
 save xdut.tp xdut.tn
-tran 10p 250n
+tran 10p 200n
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata startup.wrdata vd
 .endc

@@ -39,8 +39,8 @@ repository that covers it. No limit of the specification was eased.
      - risks band select
      - Each half of the 0.4 to 0.8 V window must move the frequency by half
        the largest code step plus 1.5 counts.
-     - own row ``half_window`` at codes 0, 32 and 63, every corner; the same
-       margin at every code on the model is pending with the model
+     - own row ``half_window`` at codes 0, 32 and 63, every corner; own row
+       ``model_half_window`` at every code on the model
    * - DR3
      - Parking the wide segment at 0.6 V moves the frequency of a lock, and
        the narrow loop can need a Vtune outside 0 to 1.2 V.
@@ -108,8 +108,9 @@ was done. Cases that depend on parts not built yet stand in the pending list.
        on transistors against wide-mode locks at 0.4 and 0.8 V.
      - own row ``handover_reach`` at codes 0, 32 and 63, every corner,
        restated against the wide-mode frequency at vpark plus and minus half
-       the largest code step and 1.5 counts; the same check at every code on
-       the model is pending
+       the largest code step and 1.5 counts; own row ``model_handover`` at
+       every code on the model, which misses by 0.069 MHz at ss_cold and
+       stands in the pending list
    * - R2
      - Band select has no wait after start, so a search started together
        with enable counts a window while the oscillator is still starting.
@@ -117,8 +118,9 @@ was done. Cases that depend on parts not built yet stand in the pending list.
      - The logic waits 128 reference cycles (2.56 us) after start and 28
        after each code step, and holds hold_vtune from start. The user's loop
        filter must settle to vpark within that wait.
-     - ``rtl/nowtune_bandsel.sv``; the logic bench with start and enable
-       together is pending
+     - ``rtl/nowtune_bandsel.sv``; ``logic_tb`` raises start together with
+       enable and checks that the first code step comes 256 to 272 cycles
+       later
    * - R3
      - The buffer's and prescaler's wire loads would vanish with the core's
        when the core is extracted.
@@ -178,8 +180,9 @@ stand in the pending list under the key named.
    * - FC5
      - start is a level, so a start held through done restarts the search.
      - breaks band select
-     - Open.
-     - pending ``start_edge``
+     - start and measure act on their rising edges.
+     - ``logic_tb`` holds start through done and checks that no search
+       restarts
    * - FC6
      - The device-voltage bench holds Vtune at 0.6 V, and the varactor sees
        1.52 V at Vtune = 0 at tt.
@@ -276,8 +279,9 @@ and of the off state. The findings are listed below.
    * - PR5
      - If fdiv stops inside a window, the logic waits in CLOSE forever.
      - band select hangs
-     - Open.
-     - pending ``close_timeout``
+     - A stop that does not return within 8 reference cycles, or a window
+       that counts no edge, ends the request with ``error`` and no code.
+     - ``logic_tb`` stops fdiv inside a window and from the start
 
 5 Changes to the Architecture
 =============================
@@ -316,3 +320,20 @@ below. Each change is covered by the rows and tests named.
      - The extracted runs carry the drawn parasitics instead.
      - ``extract_match`` at three corners
 
+   * - The band-select logic has two more outputs, ``error`` (a window that
+       counts no edge, or a stop that does not return within 8 reference
+       cycles) and ``out_of_range`` (a search that ends on code 0 or 63 with
+       the target beyond it), and acts on the rising edges of start and
+       measure.
+     - A held start restarted the search (FC5), and a stopped fdiv left the
+       logic waiting in CLOSE forever (PR5).
+     - ``logic_tb``, ``reset_x``, ``flow_crossings`` and the planted logic
+       fault
+   * - The model's fixed capacitance and one scale of the bank and varactor
+       come from macro points at codes 16 and 48, besides the bank and
+       varactor leaves.
+     - The tank in oscillation sees about 12 % less capacitance per code than
+       the schematic bank leaf, so a fit from the leaves alone missed the
+       extracted macro by 1.9 to 3.5 % (design notes, section 8).
+     - ``model_match`` at codes 0, 32 and 63, which are never fitted, and the
+       planted bank fault

@@ -9,9 +9,11 @@ band-select counter and code search in SystemVerilog.
 Every block is transistors on the kit's sg13_lv devices. The core (pair,
 tail, bank and varactors) is drawn in Magic Tcl with the bank in common
 centroid, and the benches simulate its extraction; the coil, buffer and
-prescaler are schematics with estimated wire loads and junction areas. The
-behavioural model, the band-select search's benches and its flow are not
-built yet.
+prescaler are schematics with estimated wire loads and junction areas. A
+real-valued SystemVerilog model (`rtl/nowtune_model.sv`), fitted at each
+corner to the block and macro runs, wraps the band-select logic unchanged, and
+the logic is routed with the kit's OpenROAD flow. The datasheet is
+`doc/datasheet.rst`.
 
 ## 1 Block Diagram
 
@@ -125,11 +127,30 @@ in wide mode with vtune at vpark keeps its frequency when the mode changes.
 vpark has a source resistance of about 31 kohm, so the loop filter must
 settle to it within the wait after start, or be driven through a buffer.
 
-The band-select logic (`rtl/nowtune_bandsel.sv`) counts fdiv edges over a
-window of 128 clk_ref cycles (16 with short_win). A search starts with a
-wait of 128 clk_ref cycles (2.56 us) for start-up, during which hold_vtune is
-asserted, and waits 28 cycles after each code step, which the codestep bench
-sets (design notes, section 4).
+The band-select logic (`rtl/nowtune_bandsel.sv`) has the ports below.
+
+| port | direction | function |
+|---|---|---|
+| clk_ref | input | 50 MHz reference clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a rising edge starts a search for `target`; a start held high does not restart it |
+| measure | input | a rising edge counts one window at the present code, with no search |
+| short_win | input | with measure: a window of 16 clk_ref cycles instead of 128, after a wait of 8; a search always counts 128 |
+| target[10:0] | input | the count that the search aims at, the target frequency times 0.64 us (1008 for 1.575 GHz) |
+| fdiv | input | the prescaler's output |
+| band[5:0] | output | the chosen code, to b5 to b0 |
+| count[10:0] | output | the count of the last window |
+| busy, done | output | a search or measurement runs; it has ended |
+| hold_vtune | output | high from start to done: the user holds vtune on vpark |
+| error | output | with done: a window counted no fdiv edge, or fdiv stopped inside a window so that the stop was not back within 8 clk_ref cycles; band is left at 32 |
+| out_of_range | output | the search ended on code 0 or 63 with the target beyond it |
+
+A search starts with a wait of 128 clk_ref cycles (2.56 us) for start-up and
+the loop filter, during which hold_vtune is high, and waits 28 cycles after
+each code step for the bank's off lines, which the codestep bench sets
+(design notes, section 4). A search for 1.575 GHz on a steady fdiv takes
+1227 clk_ref cycles (24.5 us, seven windows; `benches/search_time.sv` in
+Icarus, the datasheet's band-select timing).
 
 ## 4 Use
 
@@ -150,10 +171,19 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make length CORNER=tt` | a 30 ns frequency point against a 200 ns one at the two band ends |
 | `make crossings` | each block's shortest bench where the ranges cross (fast and hot at low supply, passives against transistors) |
 | `make pushing` | supply pushing from the coverage runs of the last sign-off |
+| `make model CORNER=tt` | fits the model to this corner's block runs and macro points at codes 16 and 48, writes `rtl/params/nowtune_tt.params` and `doc/records/model_tt.csv` and `.png` (model against the extracted core at codes 0, 32 and 63) |
+| `make bandsel TARGET=1.575G` | runs the search on the model at `CORNER` (default tt) and prints the code, the count and the vtune that the target needs in each mode |
+| `make logic` | the logic's self-checking bench around the model at the three corners' parameters (Icarus); prints `failures` and `checks` |
+| `make reset-x` | the logic from an all-X state; prints the output bits still X or Z after reset |
+| `make flow` | the kit's OpenROAD flow on `nowtune_bandsel` (`$FLOW_HOME`, platform ihp-sg13g2, corners slow and fast, 5 % derate); prints route violations, slacks and clock-domain crossings outside the synchronisers |
+| `make datasheet RUN=... RUN_LABEL=...` | regenerates `doc/results.rst`, the datasheet's tables, from a sign-off run folder |
+| `make plots RUN=...` | redraws the datasheet's waveform and tuning plots in `doc/records` |
+| `make runtime` | CPU-minutes and span of each bench of the last sign-off run |
 | `xschem/compare.sh [REVISION]` | netlists every schematic and its copy at a git revision and compares them with netgen |
 
 The tools come with the machine: ngspice, xschem, Icarus Verilog, Magic,
-Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages of
+Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages of
 `requirements.txt` into `build/venv` and runs `make check`.
 
 ## 5 CI Time
@@ -188,8 +218,10 @@ in `signoff/pending`.
 
 ## 6 Documents
 
-The design notes (`doc/design-notes.md`) give the varactor's branch, each
-design failure met with its fix, the settling after a code step, the
-extraction and parasitic centring, the crossings and the schematic
-comparison. The design review (`doc/design_review.rst`) holds the faults found in
+The datasheet (`doc/datasheet.rst`) gives the pins, the electrical
+characteristics with their runs, the curves, the band-select timing, the
+layout and the deviations from the specification. The design notes
+(`doc/design-notes.md`) give the varactor's branch, each design failure met
+with its fix, the settling after a code step, the extraction and parasitic
+centring, the crossings, the schematic comparison and the model's fit. The design review (`doc/design_review.rst`) holds the faults found in
 the plan, their fixes and the test or run that covers each.

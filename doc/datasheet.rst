@@ -216,9 +216,17 @@ The rows judged on the drawn core alone are listed below.
 -----------------
 
 Adjacent codes overlap in wide mode (row ``overlap``), so every frequency of
-the band is reached by at least one code. The tuning curves of all 64 codes at tt, ss_cold and ff_hot
-on the model are not built yet. ``make plots`` draws them into
-``records/tuning_model.png`` from the model and its fitted parameter files.
+the band is reached by at least one code. The tuning curves of all 64 codes
+in wide mode at tt, ss_cold and ff_hot are shown below on the model, with the
+parameters that ``make model`` fitted at each corner on the extracted core
+(runs of 2026-12-23, committed in ``rtl/params``). ``make plot-tuning`` draws
+them from ``benches/model_curves.sv`` in Icarus.
+
+.. figure:: records/tuning_model.png
+
+   Tuning curves of all 64 codes in wide mode at tt, ss_cold and ff_hot
+   (model, fitted on the extracted core). The grey band is 1.472 to
+   1.704 GHz.
 
 The record below is ``make tank CORNER=ss_cold``, every code at Vtune 0, 0.6
 and 1.2 V on the extracted core, from a run of 2026-12-23.
@@ -317,8 +325,8 @@ largest values over those pairs are listed below.
 =================
 
 The mean supply current of the core, buffer and prescaler over a settled
-transient is listed below for each corner that the supply bench runs. No
-bench measures the current at en = 01, so that cell is empty.
+transient is listed below for each corner that the supply bench runs, at
+each enable level.
 
 .. include:: results.rst
    :start-after: .. begin supply
@@ -404,12 +412,6 @@ plan are listed below with their reasons.
        met).
      - The MIMs and TopMetal1's rules set the size. A floorplan with devices
        under the MIMs is not drawn.
-   * - CI time
-     - The CI run of 2026-12-23 took 182 CPU-minutes against the plan's
-       150.
-     - The extracted core simulates about 20 % slower than the schematic,
-       and the rows added for the band select and the device voltages added
-       about 35 CPU-minutes.
    * - frequency points
      - Each frequency point runs 30 ns. At ss_cold, code 16, such a point can
        read up to about 0.25 % high against a settled one.
@@ -421,11 +423,14 @@ plan are listed below with their reasons.
      - The finger-by-finger extraction ran about seven times slower. The
        kit's models give a device simulated finger by finger more gate
        capacitance than the same device with ng fingers.
-   * - model and logic rows
-     - The model's rows, the search on the model, the logic's bench, its
-       reset test and its flow are not built yet.
-     - Their cells in section 4 read "not built yet" until a run holds
-       them.
+   * - model hand-over
+     - Over every code on the model, the narrow segment's reach misses the
+       hand-over allowance by 0.069 MHz at ss_cold, code 63 (own row
+       ``model_handover``, not met).
+     - The transistor row ``handover_reach`` at codes 0, 32 and 63 reads
+       +0.23 MHz there, and the difference is within the model's error at
+       ss_cold (0.23 %), so the model cannot settle it. A wider narrow
+       segment is not tried.
 
 14 Records
 ==========
@@ -457,6 +462,10 @@ defaults to ``build/signoff/nowtune/spec``.
    * - ``records/kvco_narrow_tt.png``
      - ``make kvco MODE=narrow``
      - extracted core
+   * - ``records/model_tt.png``, ``records/model_ss_cold.png``,
+       ``records/model_ff_hot.png`` and their CSV
+     - ``make model CORNER=...``
+     - model against extracted core
    * - ``records/backcalc_tt.csv``
      - ``make backcalc``
      - extracted core and schematic

@@ -88,7 +88,7 @@ repository that covers it. No limit of the specification was eased.
 ===============
 
 A second reading of the plan raised the cases below. Each is listed with what
-was done. Cases that depend on parts not built yet stand in the pending list.
+was done. A case still open stands in the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -36,55 +36,69 @@ The coil and the blocks right of the tank are outside the drawn core.
 
 The table below holds every row of the specification and the project's own
 rows, with the figure and the corner at which it is worst. The figures come
-from the `.ci/run` of 2026-12-23 on a clean clone of da5bbac (`signoff run`
+from the `.ci/run` of 2026-12-23 on a clean clone of bd62358 (`signoff run`
 on `signoff/nowtune_core.toml` and `signoff/nowtune.toml`, both ended
-SIGNOFF OPEN). Transistor rows ran on the extracted core (Magic's extraction
-with fingers and resistor segments merged, design notes section 5), with the
-coil, buffer and prescaler as schematics with estimated wire loads. A range
-gives the least and the largest value over the corners, temperatures,
-supplies and mismatch samples that the row names. Rows that are not met, and
-rows not built yet, stand in `signoff/pending`.
+SIGNOFF OPEN, with only rows of `signoff/pending` failing). The column
+"circuit" says what each figure comes from: "extracted core" is Magic's
+extraction of the drawn core (fingers and resistor segments merged, design
+notes section 5) with the coil, buffer and prescaler as schematics with
+estimated wire loads; "model" is `rtl/nowtune_model.sv` with the parameters
+that the model bench fitted at the same corner in the same run; "RTL" is the
+band-select logic in Icarus; "routed" is the logic through the OpenROAD flow;
+"drawn core" is the layout alone. signoff's own table writes "met on the
+schematic" for every transistor row, because the buffer and prescaler are not
+drawn. A range gives the least and the largest value over the corners,
+temperatures, supplies and mismatch samples that the row names.
 
-| row | result | figure (extracted core) |
-|---|---|---|
-| coverage_low | met | 1.4244 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.324 to 1.4244 |
-| coverage_high | met | 1.7519 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.7519 to 1.8379 |
-| overlap | met | 88.35 % (at least 30) at ss_cold sample 2; 12 values from 88.35 to 89.40 |
-| kvco_ratio | met | 0.444 (0.25 to 0.5) at tt; 0.433 to 0.444 |
-| prescaler_swing | met | 775.3 mVpp (at least 300) at ff_hot; 775.3 to 844.1 |
-| prescaler_divides | met | 4 whole input cycles in every output period, every corner and mismatch sample (15 runs) |
-| startup | met | 50.65 ns (at most 200) at ss_cold, en = 11, code 63; 31.0 to 50.6 ns over the four cases |
-| extract_match | met | 2.32 % (at most 3) at ss_cold; 2.08 to 2.32 %; the extraction against the schematic with the wire loads estimated before layout |
-| supply_current | met | 6.08 mA (at most 8) at tt |
-| count_tt | met | 0.89 counts (at most 1) at tt: 122 counted, 122.89 expected |
-| count | met | 0.89 counts at tt; 0.19 to 0.89 over the three corners |
-| model_match | not built yet | - |
-| model_overlap | not built yet | - |
-| bandsel_window | not built yet | - |
-| bandsel_misses | not built yet | - |
-| bandsel_targets | not built yet | - |
-| logic_failures | not built yet | - |
-| logic_checks | not built yet | - |
-| reset_unknowns | not built yet | - |
-| flow_violations | not built yet | - |
-| flow_setup_slack | not built yet | - |
-| flow_hold_slack | not built yet | - |
-| flow_derate | not built yet | - |
-| phase_noise (stretch) | met | -127.7 dBc/Hz (at most -110) at ff_hot; -130.8 to -127.7; an estimate (below) |
-| device_voltage (own) | met | 1.315 V (at most 1.5) at ff_hot; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
-| handover_reach (own) | met | 0.23 MHz (at least 0) at ss_cold; 0.23 to 1.11 MHz |
-| half_window (own) | met | 4.07 MHz (at least 0) at ff_hot; 4.07 to 6.71 MHz |
-| slope_sign (own) | met | 0 sign changes at codes 0, 32 and 63, every corner |
-| count_window (own) | met | 16 reference cycles at every corner |
-| off_current_tt (own) | met | 0.098 uA (at most 1) at tt |
-| off_current (own) | met | 6.91 uA (at most 10) at ff_hot |
-| code_step (own) | met | 0.078 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16 |
-| core_area (own, core) | not met | 46,280 um2 (at most 22,500), in `signoff/pending` |
-| tank_balance (own, core) | met | 0.40 % (at most 5) between the wiring capacitance of tp and tn |
+| row | result | circuit | figure |
+|---|---|---|---|
+| coverage_low | met | extracted core | 1.4244 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.324 to 1.4244 |
+| coverage_high | met | extracted core | 1.7519 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.7519 to 1.8379 |
+| overlap | met | extracted core | 88.35 % (at least 30) at ss_cold sample 2; 12 values from 88.35 to 89.40 |
+| kvco_ratio | met | extracted core | 0.444 (0.25 to 0.5) at tt; 0.433 to 0.444 |
+| prescaler_swing | met | extracted core | 775.4 mVpp (at least 300) at ff_hot, en = 01, code 63; 775.4 to 844.2 |
+| prescaler_divides | met | extracted core | 4 whole input cycles in every output period, every corner and mismatch sample (15 runs) |
+| startup | met | extracted core | 50.65 ns (at most 200) at ss_cold, en = 11, code 63; 31.0 to 50.6 ns over the four cases |
+| extract_match | met | extracted core | 2.32 % (at most 3) at ss_cold; 2.08 to 2.32 %; the extraction against the schematic with the wire loads estimated before layout |
+| supply_current | met | extracted core | 6.08 mA (at most 8) at tt |
+| count_tt | met | extracted core | 0.89 counts (at most 1) at tt: 122 counted, 122.89 expected |
+| count | met | extracted core | 0.89 counts at tt; 0.19 to 0.89 over the three corners |
+| model_match | met | model | 0.231 % (at most 1) at ss_cold; 0.066 to 0.231 % at codes 0, 32 and 63, which the fit does not use |
+| model_overlap | met | model | 87.84 % (at least 30) at ss_cold over all 63 pairs; 87.84 to 88.93 % |
+| bandsel_window | met | model | 128 reference cycles |
+| bandsel_misses | met | model | 0 targets (at most 0) at every corner |
+| bandsel_targets | met | model | 221 targets, 1.48 to 1.70 GHz in 1 MHz steps |
+| logic_failures | met | model with RTL | 0 failures (at most 0) |
+| logic_checks | met | model with RTL | 840 checks (at least 100) |
+| reset_unknowns | met | RTL | 0 output bits X or Z after reset |
+| flow_violations | met | routed | 0 route DRC and antenna violations |
+| flow_setup_slack | met | routed | 0.047 ns (at least 0), slow and fast corners, 5 % derate |
+| flow_hold_slack | met | routed | 0.122 ns (at least 0) |
+| flow_derate | met | routed | 5 % |
+| phase_noise (stretch) | met | extracted core | -127.7 dBc/Hz (at most -110) at ff_hot; -130.8 to -127.7; an estimate (below) |
+| device_voltage (own) | met | extracted core | 1.315 V (at most 1.5) at ff_hot; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
+| handover_reach (own) | met | extracted core | 0.23 MHz (at least 0) at ss_cold; 0.23 to 1.11 MHz |
+| half_window (own) | met | extracted core | 4.07 MHz (at least 0) at ff_hot; 4.07 to 6.71 MHz |
+| slope_sign (own) | met | extracted core | 0 sign changes at codes 0, 32 and 63, every corner |
+| count_window (own) | met | extracted core | 16 reference cycles at every corner |
+| off_current_tt (own) | met | extracted core | 0.098 uA (at most 1) at tt |
+| off_current (own) | met | extracted core | 6.91 uA (at most 10) at ff_hot |
+| code_step (own) | met | extracted core | 0.078 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16 |
+| flow_crossings (own) | met | routed | 0 register inputs fed across clock domains outside the synchronisers |
+| model_half_window (own) | met | model | 3.56 MHz (at least 0) at ss_cold over every code; 3.56 to 5.26 MHz |
+| model_handover (own) | not met | model | -0.069 MHz (at least 0) at ss_cold, code 63; -0.069 to 0.72 MHz; in `signoff/pending` |
+| core_area (own, core) | not met | drawn core | 46,280 um2 (at most 22,500), in `signoff/pending` |
+| tank_balance (own, core) | met | drawn core | 0.37 % (at most 5) between the wiring capacitance of tp and tn |
 
 DRC (the kit's KLayout deck) and LVS (Magic and Netgen) of the drawn core
-pass, and both planted faults are caught: the layout fault by LVS of the
-core, the buffer's sizing fault by `supply_current`.
+pass in the same run, and the four planted faults are caught: the layout
+fault (the bank unit's switch straps started at the wrong end, so every
+switch is left off its top plates) by LVS of the core, the buffer's sizing
+fault by `supply_current` (8.91 mA), the bank fault (the bit-4 switches'
+gates drawn from their own bias line instead of b4, so bit 4 never turns on)
+by `model_match` (6.95 % at ss_cold), and the
+logic fault (the nearer-code decision comparing the wrong count) by
+`logic_failures` (22).
 
 The phase-noise figure is an estimate. The noise current across the tank is
 taken by .noise at the DC operating point and turned into phase noise with the
@@ -104,7 +118,10 @@ and ff_hot at -40 and 110 C.
 
 The records in `doc/records` are `make tank CORNER=ss_cold` and
 `make kvco MODE=narrow` at tt on the extracted core, `make backcalc` at tt,
-and the layout (`make layout-png`), from runs of 2026-12-23.
+`make model` at tt, ss_cold and ff_hot (model against the extracted core),
+the model's tuning curves (`make plot-tuning`) and the layout
+(`make layout-png`), from runs of 2026-12-23, and the start-up, prescaler
+and kvco plots (`make plot-waves`) from the CI run above.
 
 ## 3 Ports
 
@@ -188,33 +205,37 @@ Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under
 
 ## 5 CI Time
 
-The time of each bench in the `.ci/run` of 2026-12-23 is listed below. That
-run had the machine's 8 cores, with one ngspice thread per run, and took
-28 min wall and 182 CPU-minutes in all (user time of the whole run, builds
-and tests included). The CPU-minutes of a bench are the sum over its runs of
-each run's time from its deck to its last file, and the span is the wall
-time from its first run's start to its last run's end. Benches overlap, so
-the spans do not add up. On a machine with 2 cores the same work is estimated at
-about 95 min wall (182 CPU-minutes over 2 cores; not run), inside CI's 120
-minutes, but it is over the plan's budget of 150 CPU-minutes, which stands
-in `signoff/pending`.
+The time of each bench in the `.ci/run` of 2026-12-23 on a clean clone of
+bd62358 is listed below (`make runtime` on that run's folder). That run had
+the machine's 8 cores, with one ngspice thread per run, and took 28.1 min
+wall and 148.2 CPU-minutes in all (user and system time of the whole run,
+installs, builds, tests and faults included), inside the plan's budget of
+150. The CPU-minutes of a bench are the sum over its runs of each run's time
+from its deck to its last file, and the span is the wall time from its first
+run's start to its last run's end. Benches overlap, so the spans do not add
+up. On a machine with 2 cores the same work is estimated at about 75 min wall
+(148 CPU-minutes over 2 cores; not run), inside CI's 120 minutes.
 
 | bench | runs | CPU-minutes | span (min) |
 |---|---|---|---|
-| coverage | 12 | 13.8 | 2.4 |
-| overlap | 12 | 39.1 | 6.7 |
-| kvco | 3 | 15.2 | 5.5 |
-| handover | 3 | 17.2 | 7.4 |
-| prescaler | 15 | 35.5 | 8.9 |
-| startup | 4 | 10.6 | 3.5 |
-| extract_match | 3 | 2.0 | 1.0 |
-| supply | 2 | 1.1 | 4.5 |
-| devvolt | 3 | 7.6 | 2.8 |
-| codestep | 1 | 8.3 | 8.3 |
-| count | 3 | 29.6 | 11.8 |
-| phase_noise | 3 | 0.8 | 0.5 |
-| core: DRC, LVS, extraction and the layout fault | | under 1 | 0.3 |
-| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 182 | 28 |
+| coverage | 12 | 12.1 | 2.0 |
+| overlap | 12 | 27.4 | 4.7 |
+| kvco | 3 | 21.1 | 7.3 |
+| prescaler | 15 | 25.3 | 6.5 |
+| startup | 4 | 7.3 | 3.4 |
+| extract_match | 3 | 1.3 | 0.7 |
+| supply | 2 | 1.6 | 3.2 |
+| codestep | 1 | 6.8 | 6.8 |
+| count | 3 | 22.7 | 7.9 |
+| phase_noise | 3 | 0.9 | 0.9 |
+| model | 3 | 8.5 | 3.5 |
+| logic_tb | 1 | 0.1 | 0.1 |
+| reset_x | 1 | under 0.1 | under 0.1 |
+| flow | 1 | 2.0 | 2.0 |
+| all benches | 64 | 137.2 | |
+| core: DRC, LVS, extraction and the layout fault | | under 1 | 0.6 |
+| planted faults of the macro: bank (model, 3 runs), buffer (supply, 1 run), logic (logic_tb) | 5 | 9.3 | 5.6 |
+| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 148.2 | 28.1 |
 
 ## 6 Documents
 

@@ -427,9 +427,11 @@ plan are listed below with their reasons.
      - Over every code on the model, the narrow segment's reach misses the
        hand-over allowance by 0.069 MHz at ss_cold, code 63 (own row
        ``model_handover``, not met).
-     - The transistor row ``handover_reach`` at codes 0, 32 and 63 reads
-       +0.23 MHz there, and the difference is within the model's error at
-       ss_cold (0.23 %), so the model cannot settle it. A wider narrow
+     - The allowance is half the largest code step plus 1.5 counts. The
+       model puts the step from code 0 to 1 at 8.61 MHz at ss_cold against
+       8.14 MHz on the extracted core, which raises the allowance by
+       0.23 MHz; with the transistors' steps the row ``handover_reach`` reads
+       +0.23 MHz at code 63 (design notes, section 8). A wider narrow
        segment is not tried.
 
 14 Records

@@ -260,7 +260,32 @@ The figures of `make model` at each corner (extracted core) are listed below.
 The hand-over margin over every code misses by 0.069 MHz at ss_cold, code
 63, where the transistor row at codes 0, 32 and 63 reads +0.23 MHz. The
 difference is within the model's error, so the model cannot settle it, and it
-stands in `signoff/pending`. In narrow mode at vtune = vpark the varactor leaf
+stands in `signoff/pending`.
+
+The shortfall comes from the allowance, not from the narrow segment's reach.
+The allowance is half the largest adjacent-code step plus 1.5 counts, and on
+the model the largest step is the one between codes 0 and 1, which the model
+puts higher than the transistors do. The table below compares the steps at
+vpark in wide mode, from the model bench's search log and the kvco bench's
+points of the `.ci/run` of bd62358 (model against extracted core).
+
+| corner | step 0/1, model (MHz) | step 0/1, transistors (MHz) | step 31/32, model / transistors | step 62/63, model / transistors |
+|---|---|---|---|---|
+| tt | 8.226 | 7.961 | 5.606 / 5.582 | 4.131 / 4.183 |
+| ss_cold | 8.612 | 8.143 | 5.740 / 5.606 | 4.171 / 4.287 |
+| ff_hot | 7.798 | 7.579 | 5.441 / 5.567 | 4.070 / 4.110 |
+
+At ss_cold the model's top step is 5.8 % high, which raises the allowance by
+0.23 MHz (6.65 against 6.42 MHz), as much as the transistor row's margin at
+code 63. A step is a difference of two frequencies, so a frequency error of
+0.23 % can move it by several percent. The bit capacitances come from the
+schematic bank leaf with one scale for the whole bank, and the LSB's share
+of wiring on the extracted core differs from the larger bits'. A fit of each
+bit from macro points would fix the step, but codes 0, 32 and 63 are the
+check points and are not fitted. A wider narrow segment, which would give
+the margin on both the model and the transistors, is not tried.
+
+In narrow mode at vtune = vpark the varactor leaf
 reads about 3 fF more than in wide mode (about 0.5 MHz), because the wide
 segment's control node sees the 1 kohm vtune drive in wide mode and the
 vpark capacitor in narrow mode; the model carries that jump.

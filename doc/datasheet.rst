@@ -354,7 +354,13 @@ on a steady fdiv.
 
 The wait after start covers the oscillator's start-up and the settling of
 vtune to vpark. vpark has about 31 kohm of source resistance, so the loop
-filter must settle on it within that wait or be driven through a buffer. The
+filter must settle on it within that wait or be driven through a buffer. By
+hand, from the 31 kohm alone (no bench runs the hold switch and loop filter),
+a filter capacitance C held on vpark from either rail comes within 2 mV of
+it (0.21 MHz, 0.13 counts at the wide-mode gain of -103 MHz/V) after
+31 kohm x C x ln(0.6 V / 2 mV), about 177 ns per pF. The 128-cycle wait
+therefore serves a filter of up to about 14 pF, and SETTLE_LONG = 256, the
+most that the logic's 8-bit timer holds, one of up to about 29 pF. The
 wait after a code step is set by the code-step row, where the bank's off
 lines recover after a step that clears bit 5.
 

@@ -142,7 +142,9 @@ The macro's ports are listed below.
 In narrow mode the wide varactor segment is parked on vpark, so a lock made
 in wide mode with vtune at vpark keeps its frequency when the mode changes.
 vpark has a source resistance of about 31 kohm, so the loop filter must
-settle to it within the wait after start, or be driven through a buffer.
+settle to it within the wait after start, or be driven through a buffer: by
+hand, a filter of up to about 14 pF comes within 2 mV in the 2.56 us wait
+(datasheet, section 11).
 
 The band-select logic (`rtl/nowtune_bandsel.sv`) has the ports below.
 

@@ -285,6 +285,21 @@ bit from macro points would fix the step, but codes 0, 32 and 63 are the
 check points and are not fitted. A wider narrow segment, which would give
 the margin on both the model and the transistors, is not tried.
 
+The macro's steps imply a bit-0 capacitance that changes with code: 40.7 fF
+at code 0 and 44.5 fF at code 63 (ss_cold, from dC = 2 C df / f with the
+tank capacitance at each code), against 43.0 fF in the model (49.1 fF of the
+leaf times the scale of 0.876). The bank leaf does not show it: driven at
+the swing, centre-tap level and frequency of the macro points at codes 0,
+32 and 63 (2.12, 1.72 and 1.48 Vpp; 1.718, 1.506 and 1.346 GHz), its bit 0
+reads 49.08, 49.10 and 49.11 fF, both from code 0 to 1 and from 62 to 63
+(ngspice on the model bench's leaf deck of the CI run, 30 ns each, outside
+CI). The varactor leaf in wide mode at vpark, at the same three drives,
+reads 379.2, 379.4 and 380.3 fF. Neither leaf's swing explains the code
+dependence, and the coil's series loss moves the frequency by under 0.1 %
+across the band, which is too little. What is left is the pair's
+large-signal capacitance at the swing of each code, or the layout's wiring
+around the bank, which no run has yet separated.
+
 In narrow mode at vtune = vpark the varactor leaf
 reads about 3 fF more than in wide mode (about 0.5 MHz), because the wide
 segment's control node sees the 1 kohm vtune drive in wide mode and the

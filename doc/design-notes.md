@@ -296,9 +296,13 @@ reads 49.08, 49.10 and 49.11 fF, both from code 0 to 1 and from 62 to 63
 CI). The varactor leaf in wide mode at vpark, at the same three drives,
 reads 379.2, 379.4 and 380.3 fF. Neither leaf's swing explains the code
 dependence, and the coil's series loss moves the frequency by under 0.1 %
-across the band, which is too little. What is left is the pair's
-large-signal capacitance at the swing of each code, or the layout's wiring
-around the bank, which no run has yet separated.
+across the band, which is too little. The pair leaf (pair and tail, drains
+driven the same way) reads 686, 669 and 657 fF at the three drives: its
+capacitance falls by about 0.5 fF a code as the swing falls, which lowers
+the top steps by only 0.14 fF more than the bottom ones. None of the three
+leaves explains the 3.8 fF; the extracted bank's wiring and the line
+reference's state during a 30 ns point (the open item `point_length`) are
+not yet separated.
 
 In narrow mode at vtune = vpark the varactor leaf
 reads about 3 fF more than in wide mode (about 0.5 MHz), because the wide

@@ -257,6 +257,27 @@ alone must reach the lock's offset from that frequency (rows
    solid and narrow mode dashed, at each corner (extracted core). The run
    is named in the title.
 
+5.3 Behavioural Model
+---------------------
+
+The SystemVerilog model ``rtl/nowtune_model.sv`` wraps the band-select logic
+unchanged and computes the oscillator frequency as
+
+.. code-block:: text
+
+    f = 1 / (2 pi sqrt(L C))
+    C = C_fixed + s_b C_bank(code) + k C_bank(code)^2 + s_m C_var(vtune, mode)
+
+with C_bank the sum of the bank leaf's six bit capacitances, C_var the
+varactor leaf's swing-averaged capacitance in each mode, and s_m = s_w in
+wide mode and s_n in narrow mode. The model bench fits C_fixed, s_b, k, s_w
+and s_n at each corner from macro points at codes 4, 24 and 48 (Vtune 0.6 V,
+wide mode) and at code 24 with Vtune at 0 V in each mode, and compares the
+model with the macro at codes 0, 32 and 63, which it never fits (row
+``model_match``). fdiv is f / 4 from a start phase drawn with a fixed seed,
+after the start-up delay of the ``startup`` row. The design notes, section
+8, give the fit and why it has a curvature term.
+
 6 Start-Up
 ==========
 
@@ -429,16 +450,6 @@ plan are listed below with their reasons.
      - The finger-by-finger extraction ran about seven times slower. The
        kit's models give a device simulated finger by finger more gate
        capacitance than the same device with ng fingers.
-   * - model hand-over
-     - Over every code on the model, the narrow segment's reach misses the
-       hand-over allowance by 0.069 MHz at ss_cold, code 63 (own row
-       ``model_handover``, not met).
-     - The allowance is half the largest code step plus 1.5 counts. The
-       model puts the step from code 0 to 1 at 8.61 MHz at ss_cold against
-       8.14 MHz on the extracted core, which raises the allowance by
-       0.23 MHz; with the transistors' steps the row ``handover_reach`` reads
-       +0.23 MHz at code 63 (design notes, section 8). A wider narrow
-       segment is not tried.
 
 14 Records
 ==========

@@ -109,8 +109,8 @@ was done. A case still open stands in the pending list.
      - own row ``handover_reach`` at codes 0, 32 and 63, every corner,
        restated against the wide-mode frequency at vpark plus and minus half
        the largest code step and 1.5 counts; own row ``model_handover`` at
-       every code on the model, which misses by 0.069 MHz at ss_cold and
-       stands in the pending list
+       every code on the model, which the model's curvature term and its
+       varactor scale in each mode meet (design notes, section 8)
    * - R2
      - Band select has no wait after start, so a search started together
        with enable counts a window while the oscillator is still starting.
@@ -329,11 +329,14 @@ below. Each change is covered by the rows and tests named.
        logic waiting in CLOSE forever (PR5).
      - ``logic_tb``, ``reset_x``, ``flow_crossings`` and the planted logic
        fault
-   * - The model's fixed capacitance and one scale of the bank and varactor
-       come from macro points at codes 16 and 48, besides the bank and
-       varactor leaves.
-     - The tank in oscillation sees about 12 % less capacitance per code than
+   * - The model's fixed capacitance, a scale and a curvature of the bank
+       and a scale of the varactor in each mode come from five macro points
+       (codes 4, 24 and 48 at Vtune 0.6 V, code 24 at 0 V in each mode),
+       besides the bank and varactor leaves.
+     - The tank in oscillation sees 12 to 15 % less capacitance per code than
        the schematic bank leaf, so a fit from the leaves alone missed the
-       extracted macro by 1.9 to 3.5 % (design notes, section 8).
-     - ``model_match`` at codes 0, 32 and 63, which are never fitted, and the
-       planted bank fault
+       extracted macro by 1.9 to 3.5 %, and its step per LSB grows with code,
+       so a model linear in the bank put the top step 5.8 % high (design
+       notes, section 8).
+     - ``model_match`` at codes 0, 32 and 63, which are never fitted,
+       ``model_handover``, and the planted bank fault

@@ -7,10 +7,11 @@
     python3 -m meas.model bandsel TARGET PARAMS    one search on the model
     python3 -m meas.model record FOLDER STEM       CSV and plot of a bench run
 
-The bench runs the bank and varactor leaves and two whole-macro points, fits
-the parameter file, runs the band search on the model in Icarus and prints
-its figures. The whole-macro points at codes 0, 32 and 63 are only compared
-with the model, never fitted.
+The bench runs the bank and varactor leaves and five whole-macro points
+(codes 4, 24 and 48 at Vtune 0.6 V in wide mode, and code 24 at 0 V in each
+mode), fits the parameter file, runs the band search on the model in Icarus
+and prints its figures. The whole-macro points at codes 0, 32 and 63 are only
+compared with the model, never fitted.
 """
 
 import math
@@ -31,15 +32,21 @@ from meas.waveform import MeasureError, emit
 # ============================================================================
 
 COIL_H = 2.0e-9               # differential inductance of the coil model
-FIT_CODES = (16, 48)          # whole-macro points the fit reads
+FIT_CODES = (4, 24, 48)       # whole-macro points the fit reads, between the check points
+TUNED_POINTS = ((24, 0.0, 1),  # two more fit points: code, Vtune and wide flag,
+                (24, 0.0, 0))  # one in each mode
 CHECK_CODES = (0, 32, 63)     # whole-macro points the model is compared with
 CHECK_VTUNE = 0.6
 BITS = 6
 CODES = 2 ** BITS
 BANK_CODES = (0,) + tuple(2 ** bit for bit in range(BITS))
-VAR_VTUNES = tuple(round(0.05 * step, 2) for step in range(25))
+VAR_VTUNES = tuple(round(0.1 * step, 2) for step in range(13))
 SETTLED_NS = figures.SETTLED_NS
 STOP_NS = 30.0
+# The bank leaf has no AC-coupled node to settle: from 10 to 20 ns it reads
+# each code within 2 aF of 10 to 30 ns (ss_cold). The varactor leaf's channel
+# settles over about 15 ns and keeps STOP_NS.
+BANK_STOP_NS = 20.0
 
 # The start-up row's worst case (ss_cold, en = 11, code 63) serves every
 # corner; the bench does not repeat the 250 ns start-up runs.
@@ -75,8 +82,19 @@ class Deck(string.Template):
     delimiter = "@"
 
 
+# One macro point from a fresh operating point, written to @{point}.wrdata
+MACRO_POINT = """\
+reset
+save xdut.tp xdut.tn xdut.ct vpark
+tran 10p @{stop}n
+let vd = v(xdut.tp) - v(xdut.tn)
+let ct = v(xdut.ct)
+let park = v(vpark)
+wrdata @{point}.wrdata vd ct park
+"""
+
 MACRO_DECK = Deck("""\
-* nowtune model: whole macro at Vtune 0.6 V, wide mode, codes @codes
+* nowtune model: whole macro, codes @codes at Vtune 0.6 V in wide mode@tuned_title
 .include "@header"
 .include "@netlist"
 .include "@stdcell"
@@ -94,17 +112,22 @@ alterparam tune_v = 0.6
 alterparam wide = 1
 foreach code @codes
   alterparam bank_code = $code
-  reset
-  save xdut.tp xdut.tn xdut.ct vpark
-  tran 10p @{stop}n
-  let vd = v(xdut.tp) - v(xdut.tn)
-  let ct = v(xdut.ct)
-  let park = v(vpark)
-  wrdata @{prefix}_c{$code}.wrdata vd ct park
+""" + MACRO_POINT.replace("@{point}", "@{prefix}_c{$code}") + """\
 end
-.endc
+@tuned.endc
 .end
 """)
+
+# A tuned fit point: one code at another Vtune and mode, after the loop above.
+TUNED_RUN = Deck("""\
+alterparam tune_v = @vtune
+alterparam wide = @wide
+alterparam bank_code = @code
+""" + MACRO_POINT.replace("@{point}", "@{prefix}_@{label}"))
+
+
+def tuned_label(code, vtune, wide):
+    return f"c{code}_w{wide}_v{vtune:.2f}"
 
 # Both leaves are driven by the settled tank swing around the centre tap,
 # and their capacitance is read from the fundamental of the drive current.
@@ -297,34 +320,52 @@ def bank_capacitance(code, bits):
     return sum(bits[bit] for bit in range(BITS) if (code >> bit) & 1)
 
 
-def fit(anchors, bits, var_wide, vtunes=VAR_VTUNES, inductance=COIL_H):
-    """Fixed capacitance and block scale from the two whole-macro points.
+def fit(anchors, tuned, bits, var, vtunes=VAR_VTUNES, inductance=COIL_H):
+    """Fixed capacitance, bank scale and curvature, and a varactor scale in each mode.
 
-    C = C_fixed + s (C_bank(code) + C_var(vtune, mode)). The points differ by
-    the bank alone, so s is the tank's change of capacitance between them
-    over the leaf's. Magic's wiring on the off nodes and the pair's
-    large-signal capacitance, which falls with the swing and its harmonics
-    across the band, put s near 0.87; C_fixed is then set by the first point.
+    C = C_fixed + s_b C_bank(code) + k C_bank(code)^2 + s_m C_var(vtune, mode),
+    with s_m = s_w in wide mode and s_n in narrow mode. Magic's wiring on the
+    off nodes and the pair's large-signal capacitance put s_b near 0.86. The
+    tank's capacitance also grows faster than the leaf bank's across the
+    band (its step per LSB is about 9 % larger at code 63 than at code 0 at
+    ss_cold), which no leaf shows, so k carries that curvature. The three
+    points at Vtune 0.6 V in wide mode differ by the bank alone, and the two
+    tuned points, at another Vtune in each mode, by the varactor, which gives
+    s_w and s_n. var maps the wide flag to the leaf's table against vtunes.
     """
-    (code_a, point_a), (code_b, point_b) = sorted(anchors.items())
-    tank_a = tank_capacitance(point_a["frequency"], inductance)
-    tank_b = tank_capacitance(point_b["frequency"], inductance)
-    change = bank_capacitance(code_b, bits) - bank_capacitance(code_a, bits)
-    if not change > 0:
-        raise FitError(f"the leaf's bank does not grow from code {code_a} to {code_b}")
-    scale = (tank_b - tank_a) / change
-    held = float(np.interp(CHECK_VTUNE, vtunes, var_wide))
-    fixed = tank_a - scale * (bank_capacitance(code_a, bits) + held)
-    if not (scale > 0 and fixed > 0):
-        raise FitError(f"no positive fit: scale {scale:.4g}, fixed {fixed * 1e15:.1f} fF")
-    return fixed, scale
+    if len(anchors) != 3:
+        raise FitError(f"the fit needs three macro points at {CHECK_VTUNE} V, not {len(anchors)}")
+    if sorted(wide for (_, _, wide), _ in tuned) != [0, 1]:
+        raise FitError("the fit needs one tuned macro point in each mode")
+    held = float(np.interp(CHECK_VTUNE, vtunes, var[1]))
+    codes = sorted(anchors)
+    banks = [bank_capacitance(code, bits) for code in codes]
+    if len(set(banks)) != len(banks):
+        raise FitError(f"the leaf's bank holds the same capacitance at two of codes {codes}")
+    rows = [[1.0, bank, bank ** 2, held, 0.0] for bank in banks]
+    tanks = [tank_capacitance(anchors[code]["frequency"], inductance) for code in codes]
+    for (code, vtune, wide), point in tuned:
+        moved = float(np.interp(vtune, vtunes, var[wide]))
+        if wide and abs(moved - held) < 1e-15:
+            raise FitError(f"the varactor leaf does not move between {CHECK_VTUNE} and {vtune} V")
+        bank = bank_capacitance(code, bits)
+        rows.append([1.0, bank, bank ** 2, moved if wide else 0.0, 0.0 if wide else moved])
+        tanks.append(tank_capacitance(point["frequency"], inductance))
+    fixed, scale, quad, var_wide, var_narrow = (float(value) for value in
+                                                np.linalg.solve(np.array(rows), np.array(tanks)))
+    if not (scale > 0 and fixed > 0 and var_wide > 0 and var_narrow > 0):
+        raise FitError(f"no positive fit: bank scale {scale:.4g}, varactor scales {var_wide:.4g} and "
+                       f"{var_narrow:.4g}, fixed {fixed * 1e15:.1f} fF")
+    return fixed, scale, quad, var_wide, var_narrow
 
 
 def model_frequency(params, code, vtune, wide):
     """The model's equation, for the tests and the record; the model itself is the SystemVerilog."""
     table = params["c_var_wide"] if wide else params["c_var_narrow"]
     var = float(np.interp(vtune, params["var_vtune"], table))
-    tank = params["c_fixed"] + params["block_scale"] * (bank_capacitance(code, params["c_bit"]) + var)
+    bank = bank_capacitance(code, params["c_bit"])
+    tank = (params["c_fixed"] + params["block_scale"] * bank + params["bank_quad"] * bank ** 2
+            + (params["var_scale_wide"] if wide else params["var_scale_narrow"]) * var)
     return 1.0 / (2 * math.pi * math.sqrt(params["l_tank"] * tank))
 
 
@@ -338,6 +379,9 @@ def write_params(path, corner, params):
         ("l_tank", f"{params['l_tank']:.6e}"),
         ("c_fixed", f"{params['c_fixed']:.6e}"),
         ("block_scale", f"{params['block_scale']:.6f}"),
+        ("bank_quad", f"{params['bank_quad']:.6e}"),
+        ("var_scale_wide", f"{params['var_scale_wide']:.6f}"),
+        ("var_scale_narrow", f"{params['var_scale_narrow']:.6f}"),
         ("c_bit", " ".join(f"{value:.6e}" for value in params["c_bit"])),
         ("var_points", str(len(params["var_vtune"]))),
         ("var_vtune", " ".join(f"{value:.4f}" for value in params["var_vtune"])),
@@ -350,7 +394,7 @@ def write_params(path, corner, params):
         handle.write(f"# generated by meas/model.py (make model) at corner {corner} from the model "
                      "bench's block runs; SI units (H, F, V, s)\n")
         for name, value in rows:
-            handle.write(f"{name:<14}{value}\n")
+            handle.write(f"{name:<18}{value}\n")
 
 
 def read_params(path):
@@ -376,8 +420,9 @@ def read_params(path):
             found[name] = [float(value) for value in values]
         except ValueError:
             raise MeasureError(f"{path}:{number}: {name} holds a value that is not a number") from None
-    need = {"l_tank": 1, "c_fixed": 1, "block_scale": 1, "c_bit": BITS, "vpark": 1, "startup_delay": 1,
-            "var_points": 1}
+    need = {"l_tank": 1, "c_fixed": 1, "block_scale": 1, "bank_quad": 1, "var_scale_wide": 1,
+            "var_scale_narrow": 1, "c_bit": BITS, "vpark": 1,
+            "startup_delay": 1, "var_points": 1}
     unknown = set(found) - set(need) - {"corner", "var_vtune", "c_var_wide", "c_var_narrow"}
     if unknown:
         raise MeasureError(f"{path}: unknown name {sorted(unknown)[0]}")
@@ -392,6 +437,9 @@ def read_params(path):
         raise MeasureError(f"{path}: corner is missing")
     if np.any(np.diff(found["var_vtune"]) <= 0):
         raise MeasureError(f"{path}: var_vtune must rise")
+    for name in ("l_tank", "c_fixed", "block_scale", "var_scale_wide", "var_scale_narrow"):
+        if not found[name][0] > 0:
+            raise MeasureError(f"{path}: {name} must be positive")
     params = {name: (value[0] if need.get(name) == 1 else value) for name, value in found.items()}
     params["var_points"] = points
     return params
@@ -511,21 +559,28 @@ def environment():
 
 
 def block_runs(where):
-    """The leaf runs and the two fitted macro points of this corner: the parameters."""
+    """The leaf runs and the five fitted macro points of this corner: the parameters."""
     folder, root = where["SIGNOFF_DIR"], os.path.abspath(".")
     common = {"header": where["SIGNOFF_HEADER"], "netlist": where["SIGNOFF_NETLIST"],
               "stdcell": where["stdcell"], "root": root, "stop": f"{STOP_NS:g}"}
 
-    run_ngspice(folder, "fit_macro", MACRO_DECK.substitute(common, codes=" ".join(map(str, FIT_CODES)),
-                                                           prefix="fit"))
+    tuned_run = "".join(TUNED_RUN.substitute(common, code=code, vtune=f"{vtune:g}", wide=wide,
+                                             label=tuned_label(code, vtune, wide), prefix="fit")
+                        for code, vtune, wide in TUNED_POINTS)
+    run_ngspice(folder, "fit_macro", MACRO_DECK.substitute(
+        common, codes=" ".join(map(str, FIT_CODES)), prefix="fit", tuned=tuned_run,
+        tuned_title="".join(f"; code {code} at Vtune {vtune:g} V in {'wide' if wide else 'narrow'} mode"
+                            for code, vtune, wide in TUNED_POINTS)))
     anchors = {code: macro_point(folder, f"fit_c{code}") for code in FIT_CODES}
+    tuned = [(point, macro_point(folder, f"fit_{tuned_label(*point)}")) for point in TUNED_POINTS]
     drive = {"frequency": float(np.mean([point["frequency"] for point in anchors.values()])),
              "amplitude": float(np.mean([point["swing"] for point in anchors.values()])) / 4,
              "ct_level": float(np.mean([point["ct"] for point in anchors.values()])),
              "park": float(np.mean([point["park"] for point in anchors.values()]))}
     levels = {name: f"{value:.6g}" for name, value in drive.items()}
 
-    run_ngspice(folder, "bank", BANK_DECK.substitute({**common, **levels}, leaf=BANK_LEAF,
+    run_ngspice(folder, "bank", BANK_DECK.substitute({**common, **levels, "stop": f"{BANK_STOP_NS:g}"},
+                                                     leaf=BANK_LEAF,
                                                      codes=" ".join(map(str, BANK_CODES))))
     bank = {code: fundamental_capacitance(figures.load(folder, f"bank_c{code}"),
                                           drive["frequency"], drive["amplitude"]) for code in BANK_CODES}
@@ -543,8 +598,9 @@ def block_runs(where):
            for wide in (1, 0)}
     vtunes = [vtune for _, vtune in grid]
 
-    fixed, scale = fit(anchors, bits, var[1], vtunes)
-    params = {"l_tank": COIL_H, "c_fixed": fixed, "block_scale": scale, "c_bit": bits,
+    fixed, scale, quad, var_wide, var_narrow = fit(anchors, tuned, bits, var, vtunes)
+    params = {"l_tank": COIL_H, "c_fixed": fixed, "block_scale": scale, "bank_quad": quad,
+              "var_scale_wide": var_wide, "var_scale_narrow": var_narrow, "c_bit": bits,
               "var_vtune": vtunes, "c_var_wide": var[1], "c_var_narrow": var[0],
               "vpark": drive["park"], "startup_delay": STARTUP_DELAY_S}
     return params, anchors, drive
@@ -563,6 +619,7 @@ def bench():
     common = {"header": where["SIGNOFF_HEADER"], "netlist": where["SIGNOFF_NETLIST"],
               "stdcell": where["stdcell"], "root": root, "stop": f"{STOP_NS:g}"}
     run_ngspice(folder, "check_macro", MACRO_DECK.substitute(common, codes=" ".join(map(str, CHECK_CODES)),
+                                                             tuned="", tuned_title="",
                                                              prefix="check"))
     checks = {code: macro_point(folder, f"check_c{code}")["frequency"] for code in CHECK_CODES}
 
@@ -606,7 +663,10 @@ def report(folder, corner, params, anchors, drive, checks, run):
             handle.write(f"{code},{wide},{vtune:.3f},{value:.1f}\n")
 
     emit("block_scale", params["block_scale"])
+    emit("var_scale_wide", params["var_scale_wide"])
+    emit("var_scale_narrow", params["var_scale_narrow"])
     emit("c_fixed_ff", params["c_fixed"] * 1e15)
+    emit("bank_curve_ff", params["bank_quad"] * bank_capacitance(CODES - 1, params["c_bit"]) ** 2 * 1e15)
     emit("lsb_ff", params["c_bit"][0] * 1e15)
     emit("var_range_ff", (max(params["c_var_wide"]) - min(params["c_var_wide"])) * 1e15)
     emit("drive_swing_vpp", 4 * drive["amplitude"])

@@ -29,6 +29,9 @@ module nowtune_model #(parameter string PARAM_FILE = "") (
     real   l_tank;
     real   c_fixed;
     real   block_scale;
+    real   bank_quad;
+    real   var_scale_wide;
+    real   var_scale_narrow;
     real   c_bit [0:BITS-1];
     int    var_points;
     real   var_vtune  [0:MAX_POINTS-1];
@@ -38,7 +41,7 @@ module nowtune_model #(parameter string PARAM_FILE = "") (
     real   startup_s;
     logic  loaded = 1'b0;
 
-    localparam int NAMES = 11;
+    localparam int NAMES = 14;
 
     function automatic string name_at(input int index);
         case (index)
@@ -53,6 +56,9 @@ module nowtune_model #(parameter string PARAM_FILE = "") (
             8:       return "c_var_narrow";
             9:       return "vpark";
             10:      return "startup_delay";
+            11:      return "bank_quad";
+            12:      return "var_scale_wide";
+            13:      return "var_scale_narrow";
             default: return "?";
         endcase
     endfunction
@@ -128,6 +134,9 @@ module nowtune_model #(parameter string PARAM_FILE = "") (
                         var_narrow[i] = read_number(fd, name);
                 9:  vpark_v     = read_number(fd, name);
                 10: startup_s   = read_number(fd, name);
+                11: bank_quad   = read_number(fd, name);
+                12: var_scale_wide   = read_number(fd, name);
+                13: var_scale_narrow = read_number(fd, name);
             endcase
         end
         $fclose(fd);
@@ -135,8 +144,9 @@ module nowtune_model #(parameter string PARAM_FILE = "") (
         for (int i = 0; i < NAMES; i++)
             if (!seen[i])
                 $fatal(1, "%s: %s is missing", PARAM_FILE, name_at(i));
-        if (!(l_tank > 0.0 && c_fixed > 0.0 && block_scale > 0.0 && startup_s >= 0.0))
-            $fatal(1, "%s: l_tank, c_fixed and block_scale must be positive", PARAM_FILE);
+        if (!(l_tank > 0.0 && c_fixed > 0.0 && block_scale > 0.0 && var_scale_wide > 0.0
+              && var_scale_narrow > 0.0 && startup_s >= 0.0))
+            $fatal(1, "%s: l_tank, c_fixed, block_scale and the varactor scales must be positive", PARAM_FILE);
         for (int i = 1; i < var_points; i++)
             if (var_vtune[i] <= var_vtune[i - 1])
                 $fatal(1, "%s: var_vtune must rise", PARAM_FILE);
@@ -173,14 +183,22 @@ module nowtune_model #(parameter string PARAM_FILE = "") (
         return sum;
     endfunction
 
-    // f = 1 / (2 pi sqrt(L C)), C = C_fixed + s (C_bank(code) + C_var(vtune, mode))
+    // f = 1 / (2 pi sqrt(L C)),
+    // C = C_fixed + s_b C_bank(code) + k C_bank(code)^2 + s_m C_var(vtune, mode),
+    // with s_b = block_scale, k = bank_quad and s_m = var_scale_wide or
+    // var_scale_narrow; k carries the tank's capacitance growing faster than
+    // the leaf bank's across the band
     function automatic real freq_hz(input int code, input real vtune, input logic wide);
-        real c_tank;
+        real c_tank, bank;
         if (!loaded)
             $fatal(1, "nowtune_model: freq_hz called before %s was read", PARAM_FILE);
         if (code < 0 || code >= 2 ** BITS)
             $fatal(1, "nowtune_model: code %0d is outside 0 to %0d", code, 2 ** BITS - 1);
-        c_tank = c_fixed + block_scale * (c_bank(code) + c_var(vtune, wide));
+        bank   = c_bank(code);
+        c_tank = c_fixed + block_scale * bank + bank_quad * bank * bank
+                 + (wide ? var_scale_wide : var_scale_narrow) * c_var(vtune, wide);
+        if (c_tank <= 0.0)
+            $fatal(1, "nowtune_model: no positive tank capacitance at code %0d", code);
         return 1.0 / (2.0 * PI * $sqrt(l_tank * c_tank));
     endfunction
 

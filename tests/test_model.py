@@ -64,6 +64,37 @@ def test_model_tank_equation_known_answer(tmp_path):
     assert found["vpark"] == pytest.approx(0.6)
 
 
+def test_bank_curvature_known_answer(tmp_path):
+    # k = 1e10 /F adds 1e10 x (2520 fF)^2 = 63.504 fF at code 63 and
+    # 1e10 x (40 fF)^2 = 0.016 fF at code 1
+    curved = broken(tmp_path, "bank_quad     0.0", "bank_quad     1.0e10")
+    code, text = run_probe(tmp_path, curved, code=63)
+    assert code == 0, text
+    found = probe_values(text)
+    assert found[63, 1.2, 1] == pytest.approx(resonance(4.56e-12 + 63.504e-15), rel=1e-9)
+    assert found[1, 0.6, 1] == pytest.approx(resonance(3.22e-12 + 0.016e-15), rel=1e-9)
+    assert found[0, 0.6, 1] == pytest.approx(resonance(3.2e-12), rel=1e-9)
+    params = model.read_params(curved)
+    assert model.model_frequency(params, 63, 1.2, 1) == pytest.approx(resonance(4.56e-12 + 63.504e-15), rel=1e-9)
+
+
+def test_varactor_scale_known_answer(tmp_path):
+    # s_w = 1 doubles the wide table's share and leaves the narrow one:
+    # code 0, 0.6 V wide gives 3 pF + 1 x 400 fF, code 63, 1.2 V wide gives
+    # 3 pF + 0.5 x 2520 fF + 600 fF, and code 5, 0.3 V narrow stays at
+    # 3 pF + 0.5 x (200 fF + 350 fF)
+    scaled = broken(tmp_path, "var_scale_wide 0.5", "var_scale_wide 1.0")
+    code, text = run_probe(tmp_path, scaled, code=63)
+    assert code == 0, text
+    found = probe_values(text)
+    assert found[0, 0.6, 1] == pytest.approx(resonance(3.4e-12), rel=1e-9)
+    assert found[63, 1.2, 1] == pytest.approx(resonance(4.86e-12), rel=1e-9)
+    assert found[5, 0.3, 0] == pytest.approx(resonance(3.275e-12), rel=1e-9)
+    params = model.read_params(scaled)
+    assert model.model_frequency(params, 63, 1.2, 1) == pytest.approx(resonance(4.86e-12), rel=1e-9)
+    assert model.model_frequency(params, 5, 0.3, 0) == pytest.approx(resonance(3.275e-12), rel=1e-9)
+
+
 def test_python_equation_matches_the_model():
     params = model.read_params(KNOWN)
     for (code, vtune, wide), frequency in KNOWN_POINTS.items():
@@ -104,6 +135,9 @@ def broken(tmp_path, old, new):
     ("c_var_wide    200e-15 400e-15 600e-15", "c_var_wide    200e-15 400e-15"),
     ("vpark         0.6\n", ""),
     ("block_scale   0.5", "block_scale   0.5\nblock_scale   0.6"),
+    ("bank_quad     0.0\n", ""),
+    ("var_scale_wide 0.5\n", ""),
+    ("var_scale_narrow 0.5", "var_scale_narrow -0.5"),
     ("var_vtune     0.0 0.6 1.2", "var_vtune     0.0 1.2 0.6"),
     ("corner        tt", "corner        tt\nl_coil 2e-9"),
 ])
@@ -157,27 +191,73 @@ def test_fundamental_capacitance_needs_whole_periods():
         model.fundamental_capacitance(columns, 1.6e9, 0.4)
 
 
-def anchors_of(fixed, scale, bits, held, codes=model.FIT_CODES):
-    return {code: {"frequency": resonance(fixed + scale * (model.bank_capacitance(code, bits) + held))}
-            for code in codes}
+def tank_of(fixed, scale, quad, var_scale, bits, code, var):
+    bank = model.bank_capacitance(code, bits)
+    return fixed + scale * bank + quad * bank ** 2 + var_scale * var
 
 
-def test_fit_recovers_fixed_and_scale():
-    bits = [44e-15 * 2 ** bit for bit in range(model.BITS)]
-    var = np.linspace(180e-15, 550e-15, len(model.VAR_VTUNES))
-    held = float(np.interp(model.CHECK_VTUNE, model.VAR_VTUNES, var))
-    fixed, scale = model.fit(anchors_of(3.78e-12, 0.875, bits, held), bits, var)
-    assert fixed == pytest.approx(3.78e-12, rel=1e-9)
-    assert scale == pytest.approx(0.875, rel=1e-9)
+def fit_points(fixed, scale, quad, scales, bits, var, codes=model.FIT_CODES, tuned_points=model.TUNED_POINTS):
+    """The fit's macro points for a tank of known parameters; scales and var map the wide flag."""
+    held = float(np.interp(model.CHECK_VTUNE, model.VAR_VTUNES, var[1]))
+    anchors = {code: {"frequency": resonance(tank_of(fixed, scale, quad, scales[1], bits, code, held))}
+               for code in codes}
+    tuned = []
+    for code, vtune, wide in tuned_points:
+        moved = float(np.interp(vtune, model.VAR_VTUNES, var[wide]))
+        tuned.append(((code, vtune, wide),
+                      {"frequency": resonance(tank_of(fixed, scale, quad, scales[wide], bits, code, moved))}))
+    return anchors, tuned
 
 
-def test_fit_refuses_a_bank_that_does_not_grow():
-    bits = [44e-15 * 2 ** bit for bit in range(model.BITS)]
-    var = np.full(len(model.VAR_VTUNES), 300e-15)
-    anchors = anchors_of(3.78e-12, 0.875, bits, 300e-15)
-    dead = bits[:5] + [0.0]
+def leaf_tables():
+    return {1: np.linspace(180e-15, 550e-15, len(model.VAR_VTUNES)),
+            0: np.linspace(300e-15, 480e-15, len(model.VAR_VTUNES))}
+
+
+BITS44 = [44e-15 * 2 ** bit for bit in range(model.BITS)]
+
+
+@pytest.mark.parametrize("quad, wide, narrow", [(0.0, 0.875, 0.875), (1.2e10, 0.80, 0.90), (-0.8e10, 0.95, 0.85)])
+def test_fit_recovers_fixed_scales_and_curvature(quad, wide, narrow):
+    var = leaf_tables()
+    anchors, tuned = fit_points(3.78e-12, 0.875, quad, {1: wide, 0: narrow}, BITS44, var)
+    fixed, scale, curve, var_wide, var_narrow = model.fit(anchors, tuned, BITS44, var)
+    assert fixed == pytest.approx(3.78e-12, rel=1e-7)
+    assert scale == pytest.approx(0.875, rel=1e-7)
+    assert curve == pytest.approx(quad, abs=1e6)
+    assert var_wide == pytest.approx(wide, rel=1e-7)
+    assert var_narrow == pytest.approx(narrow, rel=1e-7)
+
+
+def test_fit_needs_three_points_at_the_check_vtune():
+    var = leaf_tables()
+    anchors, tuned = fit_points(3.78e-12, 0.875, 0.0, {1: 0.875, 0: 0.875}, BITS44, var, codes=(16, 48))
     with pytest.raises(MeasureError):
-        model.fit(anchors, dead, var)
+        model.fit(anchors, tuned, BITS44, var)
+
+
+def test_fit_needs_a_tuned_point_in_each_mode():
+    var = leaf_tables()
+    anchors, tuned = fit_points(3.78e-12, 0.875, 0.0, {1: 0.875, 0: 0.875}, BITS44, var,
+                                tuned_points=((24, 0.0, 1), (24, 1.2, 1)))
+    with pytest.raises(MeasureError):
+        model.fit(anchors, tuned, BITS44, var)
+
+
+def test_fit_refuses_a_varactor_that_does_not_move():
+    flat = {1: np.full(len(model.VAR_VTUNES), 300e-15), 0: np.full(len(model.VAR_VTUNES), 300e-15)}
+    anchors, tuned = fit_points(3.78e-12, 0.875, 0.0, {1: 0.875, 0: 0.875}, BITS44, flat)
+    with pytest.raises(MeasureError):
+        model.fit(anchors, tuned, BITS44, flat)
+
+
+def test_fit_refuses_a_bank_equal_at_two_fit_codes():
+    var = leaf_tables()
+    anchors, tuned = fit_points(3.78e-12, 0.875, 0.0, {1: 0.875, 0: 0.875}, BITS44, var)
+    # bits 2, 3 and 4 dead: codes 4 and 24 both read nothing
+    dead = BITS44[:2] + [0.0, 0.0, 0.0] + BITS44[5:]
+    with pytest.raises(MeasureError):
+        model.fit(anchors, tuned, dead, var)
 
 
 # ---- figures on the model --------------------------------------------------------

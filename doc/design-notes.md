@@ -81,6 +81,7 @@ The failures below were met in this order.
 | The start-up bench ended in an error at every case of the whole run after the move to KLU. | Its deck runs a one-point .noise to size the disturbance, and ngspice has no .noise with KLU. | The start-up deck stays on the default solver. Its cases run 200 ns instead of 250: read again from the first 200 ns of the 250 ns waveforms of the run before, the latest start-up stays 50.6 ns (ss_cold, code 63), and one case moves by one cycle (43.9 to 44.5 ns). The prescaler's points run 64 ns instead of 70: from 10 ns on that holds 19 output periods at the band's lowest frequency (1.42 GHz, ff_hot), over the 16 that the ratio needs, and a ff_hot run with mismatch read the same swing (775.4 mVpp) and a ratio of 4 at every point. |
 | The folded kvco bench read a wide-mode gain of -79.7 MHz/V at tt against -97.2 the run before. | Its gain points came after the code-step neighbours and did not set the code again, so they ran at code 62. | The gain loop sets code 32 first. |
 | A model whose fixed capacitance came from one macro point missed the extracted macro by 1.9 % (fixed part from code 16) or 3.5 % (from code 48). | The tank in oscillation sees about 12 % less capacitance per code than the schematic bank leaf: about 7 % is Magic's wiring on the bank's off nodes (3.7 fF across each switch), the rest the pair's large-signal capacitance at the third harmonic and the common-mode ripple at twice the frequency. | The fit takes the fixed capacitance and one scale of the bank and varactor together from macro points at codes 16 and 48; the bit ratios and the varactor curves still come from the leaves (section 8). |
+| The model's hand-over row missed by 0.069 MHz at ss_cold, code 63, where the transistor row read +0.23 MHz. | The model's step from code 0 to 1 was 5.8 % high (8.61 against 8.14 MHz), because the macro's step per LSB grows with code and a model linear in the bank cannot follow; the larger step raised the allowance by 0.23 MHz. | A curvature term in the bank capacitance and a varactor scale in each mode, from two more macro points (section 8): the step is 2.1 % high and the row is met with 0.068 MHz at ss_cold. |
 | The model's search of 221 targets took 61 s in Icarus. | The frequency was recomputed at every fdiv edge. | It is recomputed only when a control changes: about 7 s. |
 | The varactor leaf deck of the model lost its bias setting between points. | ngspice's `reset` drops `alter` changes, and a value held in a vector is lost across `op` runs. | The deck uses `alterparam` and keeps the value in a string variable. |
 | With KLU, the model bench stopped on its own check for a singular matrix. | KLU reports a singular matrix on the first operating-point attempt of the macro (AC-coupled divider inputs, extraction islands) and recovers by gmin stepping; the default solver pivots past it silently. | The model's decks stay on the default solver. |
@@ -225,86 +226,94 @@ instead.
 ## 8 Model and its Fit
 
 The model (`rtl/nowtune_model.sv`) computes f = 1/(2 pi sqrt(L C)) with
-C = C_fixed + s (sum of b_k C_bit[k] + C_var(vtune, mode)), where the six bit
-capacitances are the on-minus-off differential capacitance of the bank leaf
-and C_var is the varactor leaf's swing-averaged capacitance against vtune in
-each mode. Both leaves are driven by a sinusoid of the settled tank swing,
-centre-tap level and frequency, taken from two macro points at codes 16 and
-48. Those two points also give C_fixed and the one scale s. The macro points
-at codes 0, 32 and 63, on which `model_match` is judged, are compared and
-never fitted.
 
-The scale s is needed because the tank in oscillation sees about 12 % less
+C = C_fixed + s_b C_bank(code) + k C_bank(code)^2 + s_m C_var(vtune, mode),
+
+where C_bank(code) = sum of b_k C_bit[k], the six bit capacitances being the
+on-minus-off differential capacitance of the bank leaf, and C_var is the
+varactor leaf's swing-averaged capacitance against vtune in each mode, with
+s_m = s_w in wide mode and s_n in narrow mode. Both leaves are driven by a
+sinusoid of the settled tank swing, centre-tap level and frequency, the mean
+of three macro points at codes 4, 24 and 48 (Vtune 0.6 V, wide mode). Those
+three points and two more at code 24 with Vtune at 0 V, one in each mode,
+give the five numbers C_fixed, s_b, k, s_w and s_n. The macro points at codes
+0, 32 and 63, on which `model_match` is judged, are compared and never
+fitted. The bank leaf runs 20 ns (from 10 to 20 ns it reads each code within
+2 aF of 10 to 30 ns at ss_cold) and the varactor leaf 30 ns, because its
+AC-coupled channel settles over about 15 ns (20 ns read up to 5.5 fF low).
+The varactor leaf runs Vtune in 0.1 V steps and at vpark.
+
+The scale s_b is needed because the tank in oscillation sees 12 to 15 % less
 capacitance per code than the schematic bank leaf. About 7 % of that is the
 layout's wiring on the bank's off nodes, which the leaf does not have, and
 the rest is the pair's large-signal capacitance. With the fixed part from one
 macro point and no scale, the model missed the extracted macro by 1.9 to
 3.5 %. The fit is therefore a block fit of the bank and varactor shapes plus
-a two-point calibration on the macro, not a fit from block runs alone.
+a calibration on macro points, not a fit from block runs alone.
+
+The curvature k is needed because the macro's step per LSB grows with code.
+The steps imply a bit-0 capacitance of 40.7 fF at code 0 and 44.5 fF at
+code 63 (ss_cold, from dC = 2 C df / f with the tank capacitance at each
+code). The bank leaf does not show it: driven at the swing, centre-tap level
+and frequency of the macro points at codes 0, 32 and 63 (2.12, 1.72 and
+1.48 Vpp; 1.718, 1.506 and 1.346 GHz), its bit 0 reads 49.08, 49.10 and
+49.11 fF, both from code 0 to 1 and from 62 to 63 (ngspice on the model
+bench's leaf deck of the `.ci/run` of bd62358, 30 ns each, outside CI). The
+varactor leaf in wide mode at vpark, at the same three drives, reads 379.2,
+379.4 and 380.3 fF. The pair leaf (pair and tail, drains driven the same
+way) reads 686, 669 and 657 fF: its capacitance falls by about 0.5 fF a code
+as the swing falls, which lowers the top steps by only 0.14 fF more than the
+bottom ones. The coil's series loss moves the frequency by under 0.1 %
+across the band. None of these explains the 3.8 fF; the extracted bank's
+wiring and the line reference's state during a 30 ns point (the open item
+`point_length`) are not yet separated, so k is an empirical term.
 
 The bit capacitances come from the bank's schematic leaf, so a slip in the
 bank schematic moves the model away from the extracted core, which is how
-the planted bank fault is caught (`model_match` read 6.64 % at tt and 6.95 %
-at ss_cold with one bit-4 switch off its bit line, local runs of the bench).
-The model does not carry the bank's settling after a code step; the
-`code_step` row shows 0.078 counts left after the logic's 28-cycle wait.
+the planted bank fault is caught (`model_match` read 37.0 % at tt with the
+bit-4 switches' gates off b4, a local run of the bench with the patch
+applied to a copy). The model does not carry the bank's settling after a
+code step; the `code_step` row shows 0.078 counts left after the logic's
+28-cycle wait.
 
-The figures of `make model` at each corner (extracted core) are listed below.
+The row `model_handover` takes every code on the model: the narrow-mode
+range must cover the wide-mode frequency at vpark plus and minus half the
+largest adjacent-code step and 1.5 counts. The largest step is the one from
+code 0 to 1. The attempts to meet it are listed below (`make model` at each
+corner on the extracted core; the first row is the `.ci/run` of bd62358).
 
-| corner | model_error_pct | overlap_min_pct | misses of 221 | half-window margin (MHz) | hand-over margin (MHz) |
-|---|---|---|---|---|---|
-| tt | 0.117 | 88.40 | 0 | 5.26 | 0.72 |
-| ss_cold | 0.231 | 87.84 | 0 | 3.56 | -0.069 |
-| ff_hot | 0.066 | 88.93 | 0 | 3.82 | 0.68 |
+| fit | model_error_pct (tt / ss_cold / ff_hot) | step 0/1 at ss_cold, model against transistors (MHz) | hand-over margin (tt / ss_cold / ff_hot, MHz) |
+|---|---|---|---|
+| one scale s for bank and varactor, C_fixed and s from codes 16 and 48 | 0.117 / 0.231 / 0.066 | 8.612 / 8.143 | 0.72 / -0.069 / 0.68 |
+| attempt 1: curvature k, one scale for both, from codes 4, 24 and 48 plus code 24 at 0 V in wide mode | 0.037 / 0.037 / 0.035 | 8.316 / 8.143 | 1.11 / -0.079 / 1.50 |
+| attempt 2: curvature k and a varactor scale in each mode, plus code 24 at 0 V in narrow mode | 0.037 / 0.037 / 0.035 | 8.316 / 8.143 | 1.06 / 0.068 / 1.38 |
 
-The hand-over margin over every code misses by 0.069 MHz at ss_cold, code
-63, where the transistor row at codes 0, 32 and 63 reads +0.23 MHz. The
-difference is within the model's error, so the model cannot settle it, and it
-stands in `signoff/pending`.
+With one scale, the model's top step was 5.8 % high at ss_cold, which raised
+the allowance by 0.23 MHz (6.65 against 6.42 MHz on the transistors), as much
+as the transistor row's margin at code 63. A step is a difference of two
+frequencies, so a frequency error of 0.23 % can move it by several percent.
+The curvature brought the step to 2.1 % high and the frequency error at the
+check points to 0.04 %, but the varactor then took the bank's smaller scale
+and the narrow segment's reach at code 63 fell 0.22 MHz short of the
+transistors'. A scale of its own in each mode, from the two tuned points,
+puts the narrow curve at code 63 within 0.08 MHz of the transistors at
+Vtune 0 (1352.65 against 1352.73 MHz at ss_cold) and the jump at the mode
+change at -0.14 MHz against -0.11. The row is met with 0.068 MHz to spare at
+ss_cold, less than the step's remaining error of 0.09 MHz in the allowance,
+so the transistor row `handover_reach` (0.23 MHz at codes 0, 32 and 63)
+remains the firmer figure. A wider narrow segment, which would widen both,
+is not tried.
 
-The shortfall comes from the allowance, not from the narrow segment's reach.
-The allowance is half the largest adjacent-code step plus 1.5 counts, and on
-the model the largest step is the one between codes 0 and 1, which the model
-puts higher than the transistors do. The table below compares the steps at
-vpark in wide mode, from the model bench's search log and the kvco bench's
-points of the `.ci/run` of bd62358 (model against extracted core).
+The figures of `make model` with attempt 2 at each corner (extracted core,
+runs of 2026-12-23) are listed below.
 
-| corner | step 0/1, model (MHz) | step 0/1, transistors (MHz) | step 31/32, model / transistors | step 62/63, model / transistors |
-|---|---|---|---|---|
-| tt | 8.226 | 7.961 | 5.606 / 5.582 | 4.131 / 4.183 |
-| ss_cold | 8.612 | 8.143 | 5.740 / 5.606 | 4.171 / 4.287 |
-| ff_hot | 7.798 | 7.579 | 5.441 / 5.567 | 4.070 / 4.110 |
+| corner | model_error_pct | overlap_min_pct | misses of 221 | half-window margin (MHz) | hand-over margin (MHz) | s_b | k C_bank(63)^2 (fF) | s_w | s_n |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.037 | 88.89 | 0 | 5.85 | 1.06 | 0.864 | 27.3 | 0.921 | 0.923 |
+| ss_cold | 0.037 | 87.34 | 0 | 3.20 | 0.068 | 0.850 | 75.8 | 0.864 | 0.859 |
+| ff_hot | 0.035 | 90.00 | 0 | 4.97 | 1.38 | 0.876 | 8.3 | 0.973 | 0.971 |
 
-At ss_cold the model's top step is 5.8 % high, which raises the allowance by
-0.23 MHz (6.65 against 6.42 MHz), as much as the transistor row's margin at
-code 63. A step is a difference of two frequencies, so a frequency error of
-0.23 % can move it by several percent. The bit capacitances come from the
-schematic bank leaf with one scale for the whole bank, and the LSB's share
-of wiring on the extracted core differs from the larger bits'. A fit of each
-bit from macro points would fix the step, but codes 0, 32 and 63 are the
-check points and are not fitted. A wider narrow segment, which would give
-the margin on both the model and the transistors, is not tried.
-
-The macro's steps imply a bit-0 capacitance that changes with code: 40.7 fF
-at code 0 and 44.5 fF at code 63 (ss_cold, from dC = 2 C df / f with the
-tank capacitance at each code), against 43.0 fF in the model (49.1 fF of the
-leaf times the scale of 0.876). The bank leaf does not show it: driven at
-the swing, centre-tap level and frequency of the macro points at codes 0,
-32 and 63 (2.12, 1.72 and 1.48 Vpp; 1.718, 1.506 and 1.346 GHz), its bit 0
-reads 49.08, 49.10 and 49.11 fF, both from code 0 to 1 and from 62 to 63
-(ngspice on the model bench's leaf deck of the CI run, 30 ns each, outside
-CI). The varactor leaf in wide mode at vpark, at the same three drives,
-reads 379.2, 379.4 and 380.3 fF. Neither leaf's swing explains the code
-dependence, and the coil's series loss moves the frequency by under 0.1 %
-across the band, which is too little. The pair leaf (pair and tail, drains
-driven the same way) reads 686, 669 and 657 fF at the three drives: its
-capacitance falls by about 0.5 fF a code as the swing falls, which lowers
-the top steps by only 0.14 fF more than the bottom ones. None of the three
-leaves explains the 3.8 fF; the extracted bank's wiring and the line
-reference's state during a 30 ns point (the open item `point_length`) are
-not yet separated.
-
-In narrow mode at vtune = vpark the varactor leaf
-reads about 3 fF more than in wide mode (about 0.5 MHz), because the wide
-segment's control node sees the 1 kohm vtune drive in wide mode and the
-vpark capacitor in narrow mode; the model carries that jump.
+In narrow mode at vtune = vpark the varactor leaf reads about 3 fF more than
+in wide mode (about 0.5 MHz), because the wide segment's control node sees
+the 1 kohm vtune drive in wide mode and the vpark capacitor in narrow mode;
+the model carries that jump.

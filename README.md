@@ -36,9 +36,10 @@ The coil and the blocks right of the tank are outside the drawn core.
 
 The table below holds every row of the specification and the project's own
 rows, with the figure and the corner at which it is worst. The figures come
-from the `.ci/run` of 2026-12-23 on a clean clone of bd62358 (`signoff run`
-on `signoff/nowtune_core.toml` and `signoff/nowtune.toml`, both ended
-SIGNOFF OPEN, with only rows of `signoff/pending` failing). The column
+from the `.ci/run` of 2026-12-23 on a clean clone of a526e16 (`signoff run`
+on `signoff/nowtune.toml` ended SIGNOFF PASS, and on
+`signoff/nowtune_core.toml` SIGNOFF OPEN, with only the core's area row of
+`signoff/pending` failing). The column
 "circuit" says what each figure comes from: "extracted core" is Magic's
 extraction of the drawn core (fingers and resistor segments merged, design
 notes section 5) with the coil, buffer and prescaler as schematics with
@@ -63,8 +64,8 @@ temperatures, supplies and mismatch samples that the row names.
 | supply_current | met | extracted core | 6.08 mA (at most 8) at tt |
 | count_tt | met | extracted core | 0.89 counts (at most 1) at tt: 122 counted, 122.89 expected |
 | count | met | extracted core | 0.89 counts at tt; 0.19 to 0.89 over the three corners |
-| model_match | met | model | 0.231 % (at most 1) at ss_cold; 0.066 to 0.231 % at codes 0, 32 and 63, which the fit does not use |
-| model_overlap | met | model | 87.84 % (at least 30) at ss_cold over all 63 pairs; 87.84 to 88.93 % |
+| model_match | met | model | 0.037 % (at most 1) at tt; 0.035 to 0.037 % at codes 0, 32 and 63, which the fit does not use |
+| model_overlap | met | model | 87.34 % (at least 30) at ss_cold over all 63 pairs; 87.34 to 90.00 % |
 | bandsel_window | met | model | 128 reference cycles |
 | bandsel_misses | met | model | 0 targets (at most 0) at every corner |
 | bandsel_targets | met | model | 221 targets, 1.48 to 1.70 GHz in 1 MHz steps |
@@ -85,8 +86,8 @@ temperatures, supplies and mismatch samples that the row names.
 | off_current (own) | met | extracted core | 6.91 uA (at most 10) at ff_hot |
 | code_step (own) | met | extracted core | 0.078 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16 |
 | flow_crossings (own) | met | routed | 0 register inputs fed across clock domains outside the synchronisers |
-| model_half_window (own) | met | model | 3.56 MHz (at least 0) at ss_cold over every code; 3.56 to 5.26 MHz |
-| model_handover (own) | not met | model | -0.069 MHz (at least 0) at ss_cold, code 63; -0.069 to 0.72 MHz; in `signoff/pending` |
+| model_half_window (own) | met | model | 3.20 MHz (at least 0) at ss_cold over every code; 3.20 to 5.85 MHz |
+| model_handover (own) | met | model | 0.068 MHz (at least 0) at ss_cold, code 63, over every code; 0.068 to 1.38 MHz (design notes, section 8) |
 | core_area (own, core) | not met | drawn core | 46,280 um2 (at most 22,500), in `signoff/pending` |
 | tank_balance (own, core) | met | drawn core | 0.37 % (at most 5) between the wiring capacitance of tp and tn |
 
@@ -96,9 +97,8 @@ fault (the bank unit's switch straps started at the wrong end, so every
 switch is left off its top plates) by LVS of the core, the buffer's sizing
 fault by `supply_current` (8.91 mA), the bank fault (the bit-4 switches'
 gates drawn from their own bias line instead of b4, so bit 4 never turns on)
-by `model_match` (6.95 % at ss_cold), and the
-logic fault (the nearer-code decision comparing the wrong count) by
-`logic_failures` (22).
+by `model_match` (39.9 % at ss_cold), and the logic fault (the nearer-code
+decision comparing the wrong count) by `logic_failures` (16).
 
 The phase-noise figure is an estimate. The noise current across the tank is
 taken by .noise at the DC operating point and turned into phase noise with the
@@ -121,7 +121,9 @@ The records in `doc/records` are `make tank CORNER=ss_cold` and
 `make model` at tt, ss_cold and ff_hot (model against the extracted core),
 the model's tuning curves (`make plot-tuning`) and the layout
 (`make layout-png`), from runs of 2026-12-23, and the start-up, prescaler
-and kvco plots (`make plot-waves`) from the CI run above.
+and kvco plots (`make plot-waves`) from the CI run above. The model records
+and the committed parameters come from `make model` runs of the same commit
+as that CI run, and read the same figures.
 
 ## 3 Ports
 
@@ -208,36 +210,36 @@ Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under
 ## 5 CI Time
 
 The time of each bench in the `.ci/run` of 2026-12-23 on a clean clone of
-bd62358 is listed below (`make runtime` on that run's folder). That run had
+a526e16 is listed below (`make runtime` on that run's folder). That run had
 the machine's 8 cores, with one ngspice thread per run, and took 28.1 min
-wall and 148.2 CPU-minutes in all (user and system time of the whole run,
+wall and 147.1 CPU-minutes in all (user and system time of the whole run,
 installs, builds, tests and faults included), inside the plan's budget of
 150. The CPU-minutes of a bench are the sum over its runs of each run's time
 from its deck to its last file, and the span is the wall time from its first
 run's start to its last run's end. Benches overlap, so the spans do not add
 up. On a machine with 2 cores the same work is estimated at about 75 min wall
-(148 CPU-minutes over 2 cores; not run), inside CI's 120 minutes.
+(147 CPU-minutes over 2 cores; not run), inside CI's 120 minutes.
 
 | bench | runs | CPU-minutes | span (min) |
 |---|---|---|---|
-| coverage | 12 | 12.1 | 2.0 |
-| overlap | 12 | 27.4 | 4.7 |
-| kvco | 3 | 21.1 | 7.3 |
-| prescaler | 15 | 25.3 | 6.5 |
-| startup | 4 | 7.3 | 3.4 |
-| extract_match | 3 | 1.3 | 0.7 |
-| supply | 2 | 1.6 | 3.2 |
-| codestep | 1 | 6.8 | 6.8 |
-| count | 3 | 22.7 | 7.9 |
+| coverage | 12 | 9.5 | 1.6 |
+| overlap | 12 | 28.6 | 4.8 |
+| kvco | 3 | 20.7 | 7.2 |
+| prescaler | 15 | 24.4 | 6.4 |
+| startup | 4 | 7.1 | 3.4 |
+| extract_match | 3 | 1.3 | 0.8 |
+| supply | 2 | 1.7 | 3.3 |
+| codestep | 1 | 6.7 | 6.7 |
+| count | 3 | 22.7 | 8.0 |
 | phase_noise | 3 | 0.9 | 0.9 |
-| model | 3 | 8.5 | 3.5 |
+| model | 3 | 9.8 | 3.8 |
 | logic_tb | 1 | 0.1 | 0.1 |
 | reset_x | 1 | under 0.1 | under 0.1 |
 | flow | 1 | 2.0 | 2.0 |
-| all benches | 64 | 137.2 | |
+| all benches | 64 | 135.5 | |
 | core: DRC, LVS, extraction and the layout fault | | under 1 | 0.6 |
-| planted faults of the macro: bank (model, 3 runs), buffer (supply, 1 run), logic (logic_tb) | 5 | 9.3 | 5.6 |
-| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 148.2 | 28.1 |
+| planted faults of the macro: bank (model, 3 runs), buffer (supply, 1 run), logic (logic_tb) | 5 | 9.9 | 5.9 |
+| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 147.1 | 28.1 |
 
 ## 6 Documents
 

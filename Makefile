@@ -137,7 +137,7 @@ MODE    ?= wide
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
-.PHONY: tank kvco length crossings backcalc model bandsel
+.PHONY: tank kvco length crossings backcalc model bandsel vpark-settle
 tank: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
@@ -157,7 +157,7 @@ kvco: all
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel $(BUILD)/vpark_*
 
 # CI's 30 ns frequency points against 200 ns ones at the band ends
 length: all
@@ -165,6 +165,14 @@ length: all
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
 	signoff sim sweeps/sweeps.toml point_length --corner $(CORNER)
 	$(PYTHON) -m meas.sweeps length $(SWEEPS).point_length/spec/point_length/$(CORNER)
+
+# a loop filter of 10, 47 and 100 pF switched onto vpark from either rail
+vpark-settle: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	signoff sim sweeps/sweeps.toml vpark_settle --corner $(CORNER) --out $(BUILD)/vpark_$(CORNER)
+	@mkdir -p $(RECORDS)
+	$(PYTHON) -m meas.vpark $(BUILD)/vpark_$(CORNER)/spec/vpark_settle/$(CORNER) $(RECORDS)/vpark_settle_$(CORNER)
 
 # each block's shortest bench where the ranges cross, once, outside CI. The
 # code step is left to ss_cold in CI, where the line reference's resistors

@@ -375,13 +375,44 @@ on a steady fdiv.
 
 The wait after start covers the oscillator's start-up and the settling of
 vtune to vpark. vpark has about 31 kohm of source resistance, so the loop
-filter must settle on it within that wait or be driven through a buffer. By
-hand, from the 31 kohm alone (no bench runs the hold switch and loop filter),
-a filter capacitance C held on vpark from either rail comes within 2 mV of
-it (0.21 MHz, 0.13 counts at the wide-mode gain of -103 MHz/V) after
-31 kohm x C x ln(0.6 V / 2 mV), about 177 ns per pF. The 128-cycle wait
-therefore serves a filter of up to about 14 pF, and SETTLE_LONG = 256, the
-most that the logic's 8-bit timer holds, one of up to about 29 pF. The
+filter must settle on it within that wait or be driven through a buffer.
+The table below gives the time from joining a loop filter (one capacitor
+from vtune to ground, precharged to a rail) to vpark through a 100 ohm switch
+until vtune stays within 2 mV of vpark (0.21 MHz, 0.13 counts at the
+wide-mode gain of -103 MHz/V). It is ``make vpark-settle`` at each corner on
+the varactor's schematic with its bias sink as an ideal 25 uA, in wide mode
+so that the varactors' gates load vtune, from runs of 2026-12-23
+(``records/vpark_settle_*.csv``). The level of vpark in that bench differs
+from the macro's (0.57 to 0.66 V against 0.596 to 0.605 V), because the
+bench's sink does not follow the corner as the macro's mirror does; the
+times depend on the source resistance and the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - loop filter
+     - tt (us)
+     - ss_cold (us)
+     - ff_hot (us)
+   * - 10 pF
+     - 2.16
+     - 2.35
+     - 2.03
+   * - 47 pF
+     - 8.41
+     - 9.09
+     - 7.78
+   * - 100 pF
+     - 17.35
+     - 18.74
+     - 16.03
+
+Each cell is the slower of the two rails. The 128-cycle wait (2.56 us)
+therefore serves a filter of up to about 10 pF, and SETTLE_LONG = 256
+(5.12 us), the most that the logic's 8-bit timer holds, one of up to about
+25 pF. A larger filter needs a buffer between vpark and the filter, which
+the macro does not have. The
 wait after a code step is set by the code-step row, where the bank's off
 lines recover after a step that clears bit 5.
 

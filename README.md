@@ -144,9 +144,9 @@ The macro's ports are listed below.
 In narrow mode the wide varactor segment is parked on vpark, so a lock made
 in wide mode with vtune at vpark keeps its frequency when the mode changes.
 vpark has a source resistance of about 31 kohm, so the loop filter must
-settle to it within the wait after start, or be driven through a buffer: by
-hand, a filter of up to about 14 pF comes within 2 mV in the 2.56 us wait
-(datasheet, section 11).
+settle to it within the wait after start, or be driven through a buffer: a
+filter of up to about 10 pF comes within 2 mV in the 2.56 us wait at every
+corner (`make vpark-settle`, varactor schematic; datasheet, section 11).
 
 The band-select logic (`rtl/nowtune_bandsel.sv`) has the ports below.
 
@@ -189,6 +189,7 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make tank CORNER=ss_cold` | tuning curve of all 64 codes at Vtune 0, 0.6 and 1.2 V on the extracted core, recorded as CSV and PNG in `doc/records` |
 | `make kvco MODE=narrow` | frequency against Vtune (0 to 1.2 V in 0.1 V steps) at codes 0, 32 and 63, in `doc/records` |
 | `make backcalc` | fits 1/f^2 against code at tt and compares the layout's part of the fixed capacitance with Magic's, in `doc/records/backcalc_tt.csv` |
+| `make vpark-settle CORNER=tt` | a loop filter of 10, 47 and 100 pF switched onto vpark from either rail: time to within 2 mV, in `doc/records/vpark_settle_tt.csv` |
 | `make length CORNER=tt` | a 30 ns frequency point against a 200 ns one at the two band ends |
 | `make crossings` | each block's shortest bench where the ranges cross (fast and hot at low supply, passives against transistors) |
 | `make pushing` | supply pushing from the coverage runs of the last sign-off |

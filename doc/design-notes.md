@@ -322,3 +322,28 @@ In narrow mode at vtune = vpark the varactor leaf reads about 3 fF more than
 in wide mode (about 0.5 MHz), because the wide segment's control node sees
 the 1 kohm vtune drive in wide mode and the vpark capacitor in narrow mode;
 the model carries that jump.
+
+## 9 Holding vtune on vpark
+
+During band select the user's loop holds vtune on vpark, which is a 20 uA
+mirror into 31 kohm of rppd with a 2.4 pF MIM on it. `make vpark-settle`
+switches a loop filter of one capacitor, precharged to 0 or 1.2 V, onto vpark
+through 100 ohm at each corner, on the varactor schematic in wide mode with
+its bias sink as an ideal 25 uA (runs of 2026-12-23, `doc/records`). The
+time to within 2 mV of vpark, the slower rail, is listed below.
+
+| loop filter | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|
+| 10 pF | 2.16 | 2.35 | 2.03 |
+| 47 pF | 8.41 | 9.09 | 7.78 |
+| 100 pF | 17.35 | 18.74 | 16.03 |
+
+A hand estimate from the 31 kohm alone, 31 kohm x C x ln(0.6 V / 2 mV), gives
+1.77 us for 10 pF; the bench reads about 20 % more, because the varactors'
+gates on vtune (wide mode) and the MIM on vpark add to the load. The 2.56 us
+wait after start serves up to about 10 pF, and the longest wait that the
+logic's 8-bit timer holds (5.12 us) up to about 25 pF. A loop filter of
+hundreds of pF needs vpark buffered, which is open in `signoff/pending`. At
+the moment the switch closes, the filter shares its charge with the MIM on
+vpark and pulls vpark itself to the filter's level (0.115 V for 10 pF from
+0 V at tt, read from that run's waveform); both then settle together.

@@ -516,6 +516,10 @@ defaults to ``build/signoff/nowtune/spec``.
        ``records/model_ff_hot.png`` and their CSV
      - ``make model CORNER=...``
      - model against extracted core
+   * - ``records/vpark_settle_tt.csv``, ``records/vpark_settle_ss_cold.csv``,
+       ``records/vpark_settle_ff_hot.csv``
+     - ``make vpark-settle CORNER=...``
+     - varactor schematic
    * - ``records/backcalc_tt.csv``
      - ``make backcalc``
      - extracted core and schematic

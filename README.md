@@ -122,8 +122,10 @@ The records in `doc/records` are `make tank CORNER=ss_cold` and
 the model's tuning curves (`make plot-tuning`) and the layout
 (`make layout-png`), from runs of 2026-12-23, and the start-up, prescaler
 and kvco plots (`make plot-waves`) from the CI run above. The model records
-and the committed parameters come from `make model` runs of the same commit
-as that CI run, and read the same figures.
+and the committed parameters come from `make model` runs with the same decks
+as that CI run's model bench, and read the same figures. The vpark hold
+records are `make vpark-settle` at the three corners on the varactor
+schematic, after that CI run.
 
 ## 3 Ports
 

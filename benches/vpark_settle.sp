@@ -30,10 +30,9 @@ cfilter vtune 0 {cload_pf * 1p}
 vpre  pre 0 {vpre}
 vhold hold 0 pulse(0 1 10n 1n 1n 1 2)
 vfree free 0 pulse(1 0 10n 1n 1n 1 2)
-spre  pre vtune free 0 switch_pre
-shold vtune vpark hold 0 switch_hold
-.model switch_pre  sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
-.model switch_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+spre  pre vtune free 0 switch
+shold vtune vpark hold 0 switch
+.model switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
 .option method=gear reltol=1e-4 num_threads=1
 

@@ -49,7 +49,7 @@ STOP_NS = 30.0
 BANK_STOP_NS = 20.0
 
 # The start-up row's worst case (ss_cold, en = 11, code 63) serves every
-# corner; the bench does not repeat the 250 ns start-up runs.
+# corner; the bench does not repeat the start-up runs.
 STARTUP_DELAY_S = 50.65e-9
 
 REFERENCE_HZ = 50e6

@@ -82,6 +82,7 @@ The failures below were met in this order.
 | The folded kvco bench read a wide-mode gain of -79.7 MHz/V at tt against -97.2 the run before. | Its gain points came after the code-step neighbours and did not set the code again, so they ran at code 62. | The gain loop sets code 32 first. |
 | A model whose fixed capacitance came from one macro point missed the extracted macro by 1.9 % (fixed part from code 16) or 3.5 % (from code 48). | The tank in oscillation sees about 12 % less capacitance per code than the schematic bank leaf: about 7 % is Magic's wiring on the bank's off nodes (3.7 fF across each switch), the rest the pair's large-signal capacitance at the third harmonic and the common-mode ripple at twice the frequency. | The fit takes the fixed capacitance and one scale of the bank and varactor together from macro points at codes 16 and 48; the bit ratios and the varactor curves still come from the leaves (section 8). |
 | The model's hand-over row missed by 0.069 MHz at ss_cold, code 63, where the transistor row read +0.23 MHz. | The model's step from code 0 to 1 was 5.8 % high (8.61 against 8.14 MHz), because the macro's step per LSB grows with code and a model linear in the bank cannot follow; the larger step raised the allowance by 0.23 MHz. | A curvature term in the bank capacitance and a varactor scale in each mode, from two more macro points (section 8): the step is 2.1 % high and the row is met with 0.068 MHz at ss_cold. |
+| The first vpark hold bench started every case with vtune at 0.42 V instead of its rail. | The precharge switch took its control between ground and the hold pulse, so it was off before the hold closed and the filter floated at the operating point. | The precharge switch has its own control pulse, high until the hold closes; each case now starts at 0 or 1.2 V (checked on the first sample of every waveform). |
 | The model's search of 221 targets took 61 s in Icarus. | The frequency was recomputed at every fdiv edge. | It is recomputed only when a control changes: about 7 s. |
 | The varactor leaf deck of the model lost its bias setting between points. | ngspice's `reset` drops `alter` changes, and a value held in a vector is lost across `op` runs. | The deck uses `alterparam` and keeps the value in a string variable. |
 | With KLU, the model bench stopped on its own check for a singular matrix. | KLU reports a singular matrix on the first operating-point attempt of the macro (AC-coupled divider inputs, extraction islands) and recovers by gmin stepping; the default solver pivots past it silently. | The model's decks stay on the default solver. |

@@ -36,7 +36,8 @@ The coil and the blocks right of the tank are outside the drawn core.
 
 The table below holds every row of the specification and the project's own
 rows, with the figure and the corner at which it is worst. The figures come
-from the `.ci/run` of 2026-12-23 on a clean clone of a526e16 (`signoff run`
+from the `.ci/run` of 2026-12-23 on a clean clone of de9e2a2, whose tables
+are the same to the last digit as those of the run of a526e16 (`signoff run`
 on `signoff/nowtune.toml` ended SIGNOFF PASS, and on
 `signoff/nowtune_core.toml` SIGNOFF OPEN, with only the core's area row of
 `signoff/pending` failing). The column
@@ -125,7 +126,7 @@ and kvco plots (`make plot-waves`) from the CI run above. The model records
 and the committed parameters come from `make model` runs with the same decks
 as that CI run's model bench, and read the same figures. The vpark hold
 records are `make vpark-settle` at the three corners on the varactor
-schematic, after that CI run.
+schematic (outside CI).
 
 ## 3 Ports
 
@@ -213,36 +214,37 @@ Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under
 ## 5 CI Time
 
 The time of each bench in the `.ci/run` of 2026-12-23 on a clean clone of
-a526e16 is listed below (`make runtime` on that run's folder). That run had
-the machine's 8 cores, with one ngspice thread per run, and took 28.1 min
-wall and 147.1 CPU-minutes in all (user and system time of the whole run,
+de9e2a2 is listed below (`make runtime` on that run's folder). That run had
+the machine's 8 cores, with one ngspice thread per run, and took 27.7 min
+wall and 142.6 CPU-minutes in all (user and system time of the whole run,
 installs, builds, tests and faults included), inside the plan's budget of
-150. The CPU-minutes of a bench are the sum over its runs of each run's time
-from its deck to its last file, and the span is the wall time from its first
-run's start to its last run's end. Benches overlap, so the spans do not add
-up. On a machine with 2 cores the same work is estimated at about 75 min wall
-(147 CPU-minutes over 2 cores; not run), inside CI's 120 minutes.
+150; the run of a526e16 before it took 147.1. The CPU-minutes of a bench are
+the sum over its runs of each run's time from its deck to its last file, and
+the span is the wall time from its first run's start to its last run's end.
+Benches overlap, so the spans do not add up. On a machine with 2 cores the
+same work is estimated at about 75 min wall (143 CPU-minutes over 2 cores;
+not run), inside CI's 120 minutes.
 
 | bench | runs | CPU-minutes | span (min) |
 |---|---|---|---|
-| coverage | 12 | 9.5 | 1.6 |
-| overlap | 12 | 28.6 | 4.8 |
-| kvco | 3 | 20.7 | 7.2 |
-| prescaler | 15 | 24.4 | 6.4 |
-| startup | 4 | 7.1 | 3.4 |
+| coverage | 12 | 9.7 | 1.6 |
+| overlap | 12 | 26.3 | 4.4 |
+| kvco | 3 | 20.2 | 7.1 |
+| prescaler | 15 | 23.9 | 6.2 |
+| startup | 4 | 6.9 | 3.3 |
 | extract_match | 3 | 1.3 | 0.8 |
-| supply | 2 | 1.7 | 3.3 |
-| codestep | 1 | 6.7 | 6.7 |
-| count | 3 | 22.7 | 8.0 |
-| phase_noise | 3 | 0.9 | 0.9 |
-| model | 3 | 9.8 | 3.8 |
+| supply | 2 | 1.5 | 3.1 |
+| codestep | 1 | 6.6 | 6.6 |
+| count | 3 | 21.9 | 7.6 |
+| phase_noise | 3 | 0.8 | 0.8 |
+| model | 3 | 9.2 | 3.6 |
 | logic_tb | 1 | 0.1 | 0.1 |
 | reset_x | 1 | under 0.1 | under 0.1 |
-| flow | 1 | 2.0 | 2.0 |
-| all benches | 64 | 135.5 | |
+| flow | 1 | 1.9 | 1.9 |
+| all benches | 64 | 130.4 | |
 | core: DRC, LVS, extraction and the layout fault | | under 1 | 0.6 |
-| planted faults of the macro: bank (model, 3 runs), buffer (supply, 1 run), logic (logic_tb) | 5 | 9.9 | 5.9 |
-| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 147.1 | 28.1 |
+| planted faults of the macro: bank (model, 3 runs), buffer (supply, 1 run), logic (logic_tb) | 5 | 10.4 | 6.2 |
+| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 142.6 | 27.7 |
 
 ## 6 Documents
 

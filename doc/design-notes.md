@@ -77,7 +77,7 @@ The failures below were met in this order.
 | After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waits 28 reference cycles after each code step (codestep bench, section 4). |
 | The count bench's known-window tests failed after the code-step figure was added. | The code-step script named its 40 ns frequency window WINDOW_NS, which replaced the count's 320 ns window of the same name in the same module. | The code-step window is STEP_WINDOW_NS. |
 | The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
-| The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Every transient deck runs on ngspice's KLU solver, which gave the same waveform (the same frequency to 1e-11 on a 30 ns point at tt) in 12.1 s against 18.5 s. The hand-over and device-voltage points are taken from the kvco bench's own points (31 points a run against 48 in three benches). The phase-noise deck stays on the default solver because ngspice has no .noise with KLU. With these and the start-up and prescaler lengths of the next row, the `.ci/run` of 2026-12-23 on a clean clone of bd62358 took 148.2 CPU-minutes and 28.1 min wall on 8 cores, model, logic, flow and four planted faults included, and that of a526e16, whose model bench runs five macro points, 147.1 CPU-minutes. |
+| The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Every transient deck runs on ngspice's KLU solver, which gave the same waveform (the same frequency to 1e-11 on a 30 ns point at tt) in 12.1 s against 18.5 s. The hand-over and device-voltage points are taken from the kvco bench's own points (31 points a run against 48 in three benches). The phase-noise deck stays on the default solver because ngspice has no .noise with KLU. With these and the start-up and prescaler lengths of the next row, the `.ci/run` of 2026-12-23 on a clean clone of bd62358 took 148.2 CPU-minutes and 28.1 min wall on 8 cores, model, logic, flow and four planted faults included, and those of a526e16 and de9e2a2, whose model bench runs five macro points, 147.1 and 142.6 CPU-minutes. |
 | The start-up bench ended in an error at every case of the whole run after the move to KLU. | Its deck runs a one-point .noise to size the disturbance, and ngspice has no .noise with KLU. | The start-up deck stays on the default solver. Its cases run 200 ns instead of 250: read again from the first 200 ns of the 250 ns waveforms of the run before, the latest start-up stays 50.6 ns (ss_cold, code 63), and one case moves by one cycle (43.9 to 44.5 ns). The prescaler's points run 64 ns instead of 70: from 10 ns on that holds 19 output periods at the band's lowest frequency (1.42 GHz, ff_hot), over the 16 that the ratio needs, and a ff_hot run with mismatch read the same swing (775.4 mVpp) and a ratio of 4 at every point. |
 | The folded kvco bench read a wide-mode gain of -79.7 MHz/V at tt against -97.2 the run before. | Its gain points came after the code-step neighbours and did not set the code again, so they ran at code 62. | The gain loop sets code 32 first. |
 | A model whose fixed capacitance came from one macro point missed the extracted macro by 1.9 % (fixed part from code 16) or 3.5 % (from code 48). | The tank in oscillation sees about 12 % less capacitance per code than the schematic bank leaf: about 7 % is Magic's wiring on the bank's off nodes (3.7 fF across each switch), the rest the pair's large-signal capacitance at the third harmonic and the common-mode ripple at twice the frequency. | The fit takes the fixed capacitance and one scale of the bank and varactor together from macro points at codes 16 and 48; the bit ratios and the varactor curves still come from the leaves (section 8). |

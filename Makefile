@@ -125,10 +125,11 @@ check: all
 pushing:
 	$(PYTHON) -m meas.pushing $(BUILD)/signoff/nowtune/spec/coverage
 
-# CPU-minutes and span of each bench of the last signoff run
+# CPU-minutes, reference points and span of each bench of the last signoff
+# run; WHOLE gives the whole run's CPU-minutes
 .PHONY: runtime
 runtime:
-	$(PYTHON) -m meas.runtime $(BUILD)/signoff/nowtune/spec
+	$(PYTHON) -m meas.runtime $(BUILD)/signoff/nowtune/spec $(if $(WHOLE),--whole $(WHOLE))
 
 # ---- long records ------------------------------------------------------------
 CORNERS := tt ss_cold ff_hot

@@ -43,11 +43,15 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
-    columns = {name: data[:, index] for index, name in enumerate(header)}
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    # ngspice writes one row for each event iteration of its XSPICE logic at
+    # one analog time; the last row of a repeated time is the settled one.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    data = data[np.append(step > 0, True)]
+    if len(data) < 2:
         raise MeasureError(f"{path}: time does not increase")
-    return columns
+    return {name: data[:, index] for index, name in enumerate(header)}
 
 
 def column(columns, name):

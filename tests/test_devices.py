@@ -54,3 +54,28 @@ def test_missing_node_fails():
     del data["vdd"]
     with pytest.raises(MeasureError):
         devices.worst_voltages(found, data)
+
+
+def test_forward_bias_of_an_nmos_drain_below_its_bulk():
+    found = devices.read_devices(CASES / "listing.txt")
+    # out dips to -0.3 V: the NMOS drain (n+ in p bulk at 0) is forward by 0.3 V,
+    # the PMOS drain stays below its well at vdd
+    result = devices.worst_voltages(found, columns([1.2, 1.2, 1.2], [0.6, -0.3, 0.6]))
+    assert result["forward"] == ("n.x1.xmn.nsg13_lv_nmos", pytest.approx(0.3))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_forward_bias_of_a_pmos_drain_above_its_well_in_both_orders(order):
+    found = devices.read_devices(CASES / "listing.txt")
+    if order:
+        found = {name: found[name] for name in reversed(list(found))}
+    # out peaks 0.2 V above vdd while it dips only 0.05 V below ground
+    result = devices.worst_voltages(found, columns([0.0, 0.0, 0.0], [1.4, 0.6, -0.05]))
+    assert result["forward"] == ("n.x1.xmp.nsg13_lv_pmos", pytest.approx(0.2))
+
+
+def test_reverse_junctions_read_no_forward_bias():
+    found = devices.read_devices(CASES / "listing.txt")
+    result = devices.worst_voltages(found, columns([0.0, 0.6], [0.6, 0.6]))
+    # both devices have their sources on their bulks, so zero is the largest
+    assert result["forward"][1] == pytest.approx(0.0)

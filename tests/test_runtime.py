@@ -51,3 +51,52 @@ def test_bench_without_runs_fails(tmp_path):
     os.makedirs(tmp_path / "coverage" / "tt")
     with pytest.raises(runtime.TimingError):
         runtime.bench_times(str(tmp_path))
+
+
+def points(folder, count):
+    """Point files stamped with the run's first file, so that the run's span stays."""
+    start = min(os.lstat(entry).st_mtime for entry in folder.iterdir())
+    for index in range(count):
+        path = folder / f"point_{index}.wrdata"
+        path.touch()
+        os.utime(path, (start, start))
+
+
+def test_reference_point_from_typical_coverage_runs(tmp_path):
+    run(tmp_path / "coverage" / "tt_temp_-40_vdd_1.14", 0, 48)
+    run(tmp_path / "coverage" / "tt_temp_110_vdd_1.26", 100, 196)
+    run(tmp_path / "coverage" / "ss_cold_temp_-40_vdd_1.14", 0, 400)
+    for corner in ("tt_temp_-40_vdd_1.14", "tt_temp_110_vdd_1.26", "ss_cold_temp_-40_vdd_1.14"):
+        points(tmp_path / "coverage" / corner, 4)
+    # 144 s over 8 typical points; the slow corner's run is left out
+    assert runtime.reference_point(str(tmp_path)) == pytest.approx((18.0, 2))
+
+
+def test_reference_points_are_printed(tmp_path, capsys):
+    run(tmp_path / "coverage" / "tt", 0, 40)
+    points(tmp_path / "coverage" / "tt", 4)
+    run(tmp_path / "count" / "tt", 0, 600)
+    assert runtime.main(["runtime", str(tmp_path), "--whole", "20"]) == 0
+    printed = capsys.readouterr().out
+    assert "reference point: 10.0 CPU-s" in printed
+    assert "| count | 1 | 10.0 | 60 | 10.0 |" in printed
+    assert "| whole run | | 20.0 | 120 | |" in printed
+
+
+def test_no_typical_coverage_run_fails(tmp_path):
+    run(tmp_path / "coverage" / "ss_cold", 0, 40)
+    points(tmp_path / "coverage" / "ss_cold", 4)
+    with pytest.raises(runtime.TimingError):
+        runtime.reference_point(str(tmp_path))
+
+
+def test_coverage_run_without_points_fails(tmp_path):
+    run(tmp_path / "coverage" / "tt", 0, 40)
+    with pytest.raises(runtime.TimingError):
+        runtime.reference_point(str(tmp_path))
+
+
+def test_garbled_whole_time_is_refused(tmp_path):
+    run(tmp_path / "coverage" / "tt", 0, 40)
+    points(tmp_path / "coverage" / "tt", 4)
+    assert runtime.main(["runtime", str(tmp_path), "--whole", "fast"]) == 2

@@ -115,6 +115,29 @@ def test_read_round_trip(tmp_path):
     assert columns["v(tp,tn)"] == pytest.approx([0.1, 0.2])
 
 
+def test_repeated_time_keeps_its_last_row(tmp_path):
+    # event iterations of the logic write one analog time several times
+    path = tmp_path / "point.wrdata"
+    path.write_text("time v(fdiv)\n0 0.0\n1e-12 0.3\n1e-12 0.9\n1e-12 1.2\n2e-12 1.1\n")
+    columns = waveform.read_wrdata(path)
+    assert columns["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert columns["v(fdiv)"] == pytest.approx([0.0, 1.2, 1.1])
+
+
+def test_time_going_backwards_fails(tmp_path):
+    path = tmp_path / "point.wrdata"
+    path.write_text("time v(fdiv)\n0 0.0\n2e-12 0.3\n1e-12 0.9\n")
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(path)
+
+
+def test_a_single_time_fails(tmp_path):
+    path = tmp_path / "point.wrdata"
+    path.write_text("time v(fdiv)\n1e-12 0.3\n1e-12 0.9\n")
+    with pytest.raises(MeasureError):
+        waveform.read_wrdata(path)
+
+
 @pytest.mark.parametrize("name", ["garbled.wrdata", "short_row.wrdata", "empty.wrdata", "missing.wrdata"])
 def test_bad_files_fail(name):
     with pytest.raises(MeasureError):

@@ -135,6 +135,7 @@ runtime:
 CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt
 MODE    ?= wide
+JOBS    ?= 2
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
@@ -160,12 +161,16 @@ kvco: all
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel $(BUILD)/vpark_*
 
-# CI's 30 ns frequency points against 200 ns ones at the band ends
+# CI's 30 ns frequency points against settled ones: codes 0, 25 and 63,
+# Vtune 0.3, 0.6 and 0.9 V, both modes, each point a run of 200 ns
 length: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
-	signoff sim sweeps/sweeps.toml point_length --corner $(CORNER)
-	$(PYTHON) -m meas.sweeps length $(SWEEPS).point_length/spec/point_length/$(CORNER)
+	signoff sim sweeps/sweeps.toml point_length --corner $(CORNER) -j $(JOBS) \
+	  --at code=0,25,63 --at wide=1,0 --at tune=0.3,0.6,0.9 --out $(BUILD)/length_$(CORNER)
+	@mkdir -p $(RECORDS)
+	$(PYTHON) -m meas.sweeps length $(BUILD)/length_$(CORNER)/spec/point_length $(CORNER) \
+	  $(RECORDS)/point_length_$(CORNER)
 
 # a loop filter of 10, 47 and 100 pF switched onto vpark from either rail
 vpark-settle: all

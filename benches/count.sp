@@ -4,7 +4,10 @@
 * ---------------------------------------------------------------------------
 .include benches/common/macro.spice
 .include benches/common/controls.spice
-.option num_threads=1 method=trap reltol=1e-4 klu
+* reltol 1e-3 halves the run: the figure compares the count with the same
+* run's divided frequency, so the solver's small frequency shift (383.85
+* against 384.05 MHz at tt) leaves it whole (design notes, section 3).
+.option num_threads=1 method=trap reltol=1e-3 klu
 .include benches/common/kick.spice
 
 * reference clock, 50 MHz with 100 ps edges

@@ -5,7 +5,10 @@
 .include benches/common/macro.spice
 .include benches/common/controls.spice
 .include benches/common/code.spice
-.option num_threads=1 method=trap reltol=1e-4 klu
+* Steps of 20 ps and reltol 1e-3: the figures are a swing and whole input
+* cycles, which read the same as at 10 ps and 1e-4 to 0.3 mV (design notes,
+* section 3), in half the time.
+.option num_threads=1 method=trap reltol=1e-3 klu
 .include benches/common/kick.spice
 
 * first-latch tail copy for VDSAT
@@ -39,7 +42,7 @@ foreach legs 1 2
     alterparam tune_v = $vt
     reset
     save lo_p lo_n fdiv xdut.xdiv.xmaster1.tail @n.xtail_copy.nsg13_lv_nmos[vdss]
-    tran 10p 64n
+    tran 20p 64n
     let vlo = v(lo_p) - v(lo_n)
     let fdiv = v(fdiv)
     let tail = v(xdut.xdiv.xmaster1.tail)

@@ -5,7 +5,7 @@
 
     python3 -m meas.sweeps tank CORNER SOURCE OUTPUT_STEM
     python3 -m meas.sweeps kvco CORNER MODE SOURCE OUTPUT_STEM
-    python3 -m meas.sweeps length SOURCE
+    python3 -m meas.sweeps length SOURCE [CORNER OUTPUT_STEM]
 
 SOURCE is the bench folder that signoff sim wrote (its runs are named
 CORNER_PARAMETER_VALUE); OUTPUT_STEM gets .csv and .png.
@@ -85,12 +85,18 @@ SHORT_POINT_NS = (10.0, 30.0)
 LONG_POINT_NS = (50.0, 200.0)
 
 
-def point_length(source):
-    """Frequency of each long point read as a CI point and as a long one."""
-    paths = sorted(glob.glob(os.path.join(source, "*.wrdata")))
+def point_length(source, corner=None, record=None):
+    """Frequency of each long point read as a CI point and as a settled one.
+
+    source holds the points, or with corner the runs CORNER_* that hold them;
+    record, if given, is the stem of a CSV of every point."""
+    pattern = os.path.join(source, f"{corner}_*", "*.wrdata") if corner else \
+        os.path.join(source, "*.wrdata")
+    paths = sorted(glob.glob(pattern))
     if not paths:
         raise MeasureError(f"no points under {source}")
     errors = {}
+    rows = []
     for path in paths:
         columns = waveform.read_wrdata(path)
         time = waveform.column(columns, "time")
@@ -100,12 +106,37 @@ def point_length(source):
         short = waveform.frequency(time, value, *(edge * 1e-9 for edge in SHORT_POINT_NS))
         long = waveform.frequency(time, value, *(edge * 1e-9 for edge in LONG_POINT_NS))
         label = os.path.basename(path)[: -len(".wrdata")]
+        if label in errors:
+            raise MeasureError(f"{path}: point {label} twice")
         errors[label] = 100.0 * (short - long) / long
+        rows.append((label, short, long, errors[label]))
         print(f"{label}: {short / 1e9:.6f} GHz short, {long / 1e9:.6f} GHz long, "
               f"{errors[label]:+.4f} %")
     name, worst = waveform.worst({key: abs(value) for key, value in errors.items()}, "max")
     print(f"largest difference {worst:.4f} % at {name}")
+    if record:
+        with open(f"{record}.csv", "w") as handle:
+            handle.write(f"# make length CORNER={corner}: 10 to 30 ns against 50 to 200 ns of one "
+                         f"200 ns run, extracted core; {run_label()}\n")
+            handle.write("point,short_ghz,settled_ghz,difference_pct\n")
+            for label, short, long, error in rows:
+                handle.write(f"{label},{short / 1e9:.6f},{long / 1e9:.6f},{error:+.4f}\n")
     return worst
+
+
+def run_label():
+    """Commit of the tree that made a record, and the day."""
+    import datetime
+    import subprocess
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown commit", ""
+    suffix = " with uncommitted changes" if dirty else ""
+    return f"run of {datetime.date.today().isoformat()} at {commit}{suffix}"
 
 
 def plot(stem, title, xlabel, ylabel, curves, band=False):
@@ -136,6 +167,8 @@ def main(argv):
             kvco(argv[2], argv[3], argv[4], argv[5])
         elif len(argv) == 3 and argv[1] == "length":
             point_length(argv[2])
+        elif len(argv) == 5 and argv[1] == "length":
+            point_length(argv[2], argv[3], argv[4])
         else:
             print(__doc__.strip(), file=sys.stderr)
             return 2

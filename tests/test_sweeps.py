@@ -76,6 +76,7 @@ def chirp_point(folder, label, settled, early, stop=200e-9):
     time = np.arange(0, stop, STEP)
     frequency = np.where(time < 20e-9, early, settled)
     phase = 2 * math.pi * np.cumsum(frequency) * STEP
+    folder.mkdir(parents=True, exist_ok=True)
     with open(folder / f"{label}.wrdata", "w") as handle:
         handle.write("time vd\n")
         for t, v in zip(time, 0.6 * np.sin(phase + 0.1)):
@@ -98,3 +99,22 @@ def test_point_length_refuses_a_short_run(tmp_path):
 def test_point_length_needs_points(tmp_path):
     with pytest.raises(MeasureError):
         sweeps.point_length(str(tmp_path))
+
+
+def test_point_length_of_parallel_runs_writes_its_record(tmp_path):
+    chirp_point(tmp_path / "tt_code_0_tune_0.6_wide_1", "w_c0_t60", 1.80e9, 1.80e9)
+    chirp_point(tmp_path / "tt_code_63_tune_0.3_wide_0", "n_c63_t30", 1.40e9, 1.40e9 * 0.996)
+    chirp_point(tmp_path / "ss_cold_code_0_tune_0.6_wide_1", "w_c0_t60", 1.70e9, 1.70e9 * 1.01)
+    worst = sweeps.point_length(str(tmp_path), "tt", str(tmp_path / "record"))
+    # the slow corner's run is left out; half the short window of n_c63_t30 runs 0.4 % slow
+    assert worst == pytest.approx(0.2, abs=0.02)
+    lines = (tmp_path / "record.csv").read_text().splitlines()
+    assert lines[0].startswith("# make length CORNER=tt")
+    assert [line.split(",")[0] for line in lines[2:]] == ["w_c0_t60", "n_c63_t30"]
+    assert float(lines[3].split(",")[3]) < 0
+
+
+def test_point_length_of_an_absent_corner_fails(tmp_path):
+    chirp_point(tmp_path / "tt_code_0_tune_0.6_wide_1", "w_c0_t60", 1.80e9, 1.80e9)
+    with pytest.raises(MeasureError):
+        sweeps.point_length(str(tmp_path), "ff_hot")

@@ -89,6 +89,8 @@ The failures below were met in this order.
 | The first error output of the logic crossed clock domains outside the synchronisers (11 paths from the fdiv counter to `error`, found by the flow's crossing check). | `error` was set from the counter's value in the clk_ref domain. | A count of zero, read after the synchronised stop, is the only error condition. |
 | The logic did not fit a 150 um die (119 % utilisation), and routing took 8.5 CPU-minutes. | The logic maps to about 930 cells, and the platform's routing tracks miss the cells' pin grid (324 violations in the first router iteration). | Area mapping, a 180 um die with a 140 um core, tracks at 0.48 and 0.42 um and a global-routing adjustment of 0.3: about 2.5 CPU-minutes. |
 | Icarus would not pass a string parameter down to the model, and ended some benches with a line that could not be parsed. | Icarus 13 binds no typed string parameter passed through two levels, and prints `$finish called` on a plain `$finish`. | The parameter file comes in as a macro or by `defparam` from the top, and the benches end with `$finish(0)`. |
+| The count's figure failed with "time does not increase" once its deck ran at reltol 1e-3. | ngspice writes one row for each event iteration of the XSPICE logic at one analog time, so 31 rows at 511.065 ns (the window's close) held the same time. | The wrdata reader keeps the last row of a repeated time and still refuses time that goes backwards. |
+| The whole run's CPU time read zero when `.ci/run` took it from `times` through a pipe. | A pipeline or command substitution runs `times` in a forked shell, whose child times start at zero. | `.ci/run` writes `times` to a file from its own shell and reads that. |
 
 ## 3 Length of a Frequency Point
 
@@ -121,6 +123,32 @@ A waveform of code 63 at 0 V (coverage, tt, -40 C, 1.14 V) was read behind
 the figure: the differential swing is 1.47 Vpp at 3 ns and 1.50 Vpp at 9 ns,
 then falls slowly to 1.485 Vpp at 30 ns, and the frequency over 10 to 20 ns
 and over 20 to 30 ns differs by 0.007 %.
+
+The benches whose figures are not a tank frequency, and the overlap, whose
+figure is a ratio of neighbouring codes' spans, run with looser solver
+settings. Each was read against its own deck at the fine settings on the
+circuit (runs of 2026-12-23 on the extracted core of 1d418ff), as listed below.
+
+| bench | corner | fine (10 ps, reltol 1e-4) | coarse | CPU time fine, coarse |
+|---|---|---|---|---|
+| overlap | tt | 88.798 % (15/16), 89.284, 89.157 | 88.804 %, 89.275, 89.153 (20 ps, 1e-3) | 125 s, 71 s |
+| prescaler | tt | 844.2 mVpp, ratio 4, fdiv 1.2234 / -0.0172 V | the same to 0.1 mV (10 ps, 1e-3) | 92 s, 79 s |
+| prescaler | ss_cold | 775.5 mVpp, ratio 4, fdiv 1.1741 / -0.0285 V | 775.2 mVpp, ratio 4, 1.1725 / -0.0263 V (20 ps, 1e-3) | 96 s, 49 s |
+| count | tt | 122 counted, 122.89 expected, window 16 cycles | 122 counted, 122.83 expected, 16 cycles (10 ps, 1e-3) | 435 s, 197 s |
+| startup | ss_cold, en = 01, code 63 | 48.448 ns | 48.448 ns (1e-3) | 92 s, 88 s |
+
+At 20 ps the trapezoidal rule reads an LC tank low by about (w h)^2 / 12.
+The overlap run shows it, -0.283 % at 1.677 GHz and -0.232 % at 1.521 GHz,
+in the ratio of f^2, so both codes of a pair move alike and the overlap
+moves by 0.01 points. The count compares its edges with the same run's
+divided frequency, which the solver moves by 0.05 %, so it keeps its
+figure. A count run at 20 ps was no faster (239 s), because the logic's
+events and the error control set its steps, so the count stays at 10 ps.
+The start-up bench is held by its 100 ps disturbance and keeps its
+settings. The coverage, kvco, extract_match and model points stay at 10 ps
+and 1e-4, because their figures are absolute frequencies or differences
+of a few MHz, where a 0.28 % scale would move the hand-over margin by about
+0.05 MHz.
 
 ## 4 Settling After a Code Step
 

@@ -200,6 +200,20 @@ backcalc: all
 	$(PYTHON) -m meas.backcalc tt $(BACKCALC)/extracted/spec/backcalc/tt \
 	  $(BACKCALC)/schematic/spec/backcalc/tt $(BUILD)/extracted/nowtune_core.spice $(RECORDS)/backcalc_tt
 
+# The search's code step from enable, after the start wait, against code 16
+# held, and the shortened sequence of CI's codestep bench, both at ss_cold
+SEQUENCE := $(BUILD)/codestep_sequence
+.PHONY: codestep-sequence
+codestep-sequence: all
+	signoff sim sweeps/sweeps.toml codestep_sequence --corner ss_cold --at run=1,0 -j 2 --out $(SEQUENCE)/full
+	signoff sim signoff/nowtune.toml codestep --corner ss_cold --at settle_code=28 --out $(SEQUENCE)/short
+	@mkdir -p $(SEQUENCE)/joined $(RECORDS)
+	cp $(SEQUENCE)/full/spec/codestep_sequence/ss_cold_run_1*/step.wrdata \
+	  $(SEQUENCE)/full/spec/codestep_sequence/ss_cold_run_0*/held.wrdata $(SEQUENCE)/joined/
+	$(PYTHON) -m meas.figures codestep_sequence $(SEQUENCE)/joined $(RECORDS)/codestep_sequence_ss_cold.csv
+	$(PYTHON) -m meas.figures codestep_sequence $(SEQUENCE)/short/spec/codestep/ss_cold* \
+	  $(RECORDS)/codestep_short_ss_cold.csv
+
 # ---- model ------------------------------------------------------------------
 # The fitted parameters of each corner are committed, because the logic
 # benches read them at every corner without running the fit.

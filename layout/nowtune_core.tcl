@@ -18,6 +18,7 @@ set device_table {
     pair_sink_buf      sg13_lv_nmos   {w 2    l 0.5  ng 1}      1
     pair_sink_div      sg13_lv_nmos   {w 2    l 0.5  ng 1}      1
     pair_sink_var      sg13_lv_nmos   {w 1    l 0.5  ng 1}      1
+    pair_sink_ref      sg13_lv_nmos   {w 1    l 0.5  ng 1}      1
     pair_pass_low_n    sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
     pair_pass_low_p    sg13_lv_pmos   {w 2    l 0.13 ng 1}      1
     pair_off_low       sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
@@ -44,10 +45,14 @@ set device_table {
     bank_line_n4       sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
     bank_line_p5       sg13_lv_pmos   {w 8    l 0.13 ng 4}      1
     bank_line_n5       sg13_lv_nmos   {w 4    l 0.13 ng 2}      1
-    bank_ref_top       rhigh          {w 1    l 8.8}            1
-    bank_ref_bot       rhigh          {w 1    l 11.6}           1
+    bank_ref_top       rhigh          {w 0.5  l 10}             1
+    bank_ref_bot       rhigh          {w 0.5  l 2.85}           1
     bank_ref_en        sg13_lv_nmos   {w 4    l 0.13 ng 2}      1
     bank_ref_mim       cap_cmim       {w 10   l 10}             1
+    bank_ref_follow    sg13_lv_pmos   {w 96   l 0.13 ng 24}     1
+    bank_ref_source    sg13_lv_pmos   {w 24   l 0.5  ng 6}      1
+    bank_ref_diode     sg13_lv_pmos   {w 4    l 0.5  ng 2}      1
+    bank_ref_pullup    sg13_lv_pmos   {w 4    l 0.13 ng 2}      1
     var_couple         cap_cmim       {w 36   l 36}             1
     var_narrow         sg13_lv_nmos   {w 156  l 0.5  ng 39}     1
     var_wide           sg13_lv_nmos   {w 200  l 0.5  ng 50}     1
@@ -454,15 +459,23 @@ proc spine_x {net} {
 
 # Line drivers and reference divider, left of the bus spines. Each driver is
 # a PMOS from ref and an NMOS to vss side by side, placed where no row bus
-# runs; gates and drains run right to their spines on Metal3.
+# runs; gates and drains run right to their spines on Metal3. The divider
+# and its filter MIM sit on the gate line ref_gate_x, and the follower that
+# drives ref, with its current source and mirror, sits above the drivers.
 set driver_x   -56.0
 set driver_y   {-52.0 -40.0 -7.0 5.0 37.0 49.0}
-set ref_x      -63.0
+set ref_gate_x -63.0
+set ref_x      -62.3
+set ref_line_x -62.9
 set left_vss_x -74.4
 set left_vdd_x -75.0
+set follow_y   57.0
+set mirror_y   66.0
+set iref_x     -77.2
+set iref_y     65.55
 
 proc draw_bank_drivers {} {
-    global driver_x driver_y ref_x left_vss_x left_vdd_x unit_height
+    global driver_x driver_y ref_x ref_gate_x left_vss_x left_vdd_x unit_height
     set xn $driver_x
     set xp [expr {$driver_x - 4.2}]
     for {set bit 0} {$bit < 6} {incr bit} {
@@ -517,6 +530,9 @@ proc draw_bank_drivers {} {
         set band_p [expr {$xp - $half_p + 0.08}]
         via via1 $band_p $y 0.22
         rect metal2 $ref_x [expr {$y - 0.12}] $band_p [expr {$y + 0.12}]
+        via via2 $ref_x $y 0.22
+        rect metal3 $::ref_line_x [expr {$y - 0.15}] $ref_x [expr {$y + 0.15}]
+        via via3 $::ref_line_x $y 0.22
         set band_n [expr {$xn + $half_n - 0.08}]
         set vss_line [expr {$gate_line - 0.8}]
         via via1 $band_n [expr {$y - 0.6}] 0.22
@@ -533,14 +549,14 @@ proc draw_bank_drivers {} {
         rect metal2 [expr {$x - 0.12}] [expr {-$top}] [expr {$x + 0.12}] $top
     }
 
-    # Divider: vdd to ref, ref to ref_low, and the enable switch to vss, in
-    # the gaps between the drivers
+    # Divider: vdd to ref_gate, ref_gate to ref_low, and the enable switch
+    # to vss, in the gaps between the drivers
     set ref_top [resistor_chain bank_ref_top -66.0 13.0 1]
     set ref_bot [resistor_chain bank_ref_bot -66.0 -24.0 1]
     foreach end [list [lindex $ref_top 1] [lindex $ref_bot 0]] {
         lassign $end x y
         via via1 $x $y 0.22
-        rect metal2 $x [expr {$y - 0.12}] $ref_x [expr {$y + 0.12}]
+        rect metal2 $x [expr {$y - 0.12}] $ref_gate_x [expr {$y + 0.12}]
     }
 
     # The vdd rail is Metal3, to cross the vss rail of Metal2
@@ -564,19 +580,94 @@ proc draw_bank_drivers {} {
     set gate_x [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}]
     gate_via $gate_x [expr {$en_y + $gate_dy}]
 
-    # Filter MIM from ref to vss
+    # Filter MIM from ref_gate to vss
     set mim_x -68.0
     set mim_y 27.0
     place [device bank_ref_mim] $mim_x $mim_y
     lassign [top_plate_tap $mim_x $mim_y 10.0 1] x y
     lassign [stair $x $y 5 2 0.6] x y
-    rect metal2 $x [expr {$y - 0.12}] $ref_x [expr {$y + 0.12}]
+    rect metal2 $x [expr {$y - 0.12}] $ref_gate_x [expr {$y + 0.12}]
     rect metal5 [expr {$mim_x - 6.3}] [expr {$mim_y - 4.3}] [expr {$mim_x - 5.5}] [expr {$mim_y - 3.7}]
     lassign [stair [expr {$mim_x - 6.0}] [expr {$mim_y - 4.0}] 5 2 0.6] x y
     rect metal2 $x [expr {$y - 0.12}] $left_vss_x [expr {$y + 0.12}]
 
-    rect metal2 [expr {$ref_x - 0.12}] [expr {[lindex $driver_y 0] - 0.5}] [expr {$ref_x + 0.12}] [expr {max($mim_y, [lindex $driver_y end]) + 0.12}]
+    # Gate line on Metal2 up to the follower; the ref line beside it is
+    # Metal4, to cross the Metal3 that joins the vss spine to its rail
+    set gate_jog [expr {$::follow_y - 3.5}]
+    rect metal2 [expr {$ref_gate_x - 0.12}] [expr {[lindex $driver_y 0] - 0.5}] [expr {$ref_gate_x + 0.12}] [expr {$gate_jog + 0.12}]
+    draw_line_reference $gate_jog [lindex $driver_y 0] [expr {$en_y + $gate_dy}]
     return [list $gate_x [expr {$en_y + $gate_dy}]]
+}
+
+# Follower row: the follower from ref to vss with its well on ref, and above
+# it the current source from vdd to ref, its mirror diode on iref and the
+# pull-up that holds the mirror off at en0 = 0. Sources sit on the even
+# columns, tied to the rings; drains on the odd ones.
+proc draw_line_reference {gate_jog ref_bottom en0_y} {
+    global ref_line_x ref_gate_x left_vss_x left_vdd_x follow_y mirror_y iref_x iref_y
+
+    # Follower: even columns and ring on ref, odd ones on vss, gate from
+    # the gate line
+    set x -66.0
+    lassign [mos_at bank_ref_follow $x $follow_y] columns ring_half - gate_dy
+    tie_outer $columns $follow_y $ring_half $x
+    strap $columns 0 [expr {$follow_y + 0.45}]
+    strap $columns 1 [expr {$follow_y - 0.45}]
+    set low [expr {$follow_y - 0.45}]
+    rect metal3 $left_vss_x [expr {$low - 0.15}] [lindex $columns 1] [expr {$low + 0.15}]
+    via via2 $left_vss_x $low 0.22
+    set gate_x [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}]
+    set pad_y [expr {$follow_y - $gate_dy}]
+    gate_via $gate_x $pad_y
+    rect metal2 $gate_x [expr {$gate_jog - 0.12}] $ref_gate_x [expr {$gate_jog + 0.12}]
+    via via2 $gate_x $gate_jog 0.22
+    rect metal3 [expr {$gate_x - 0.11}] $gate_jog [expr {$gate_x + 0.11}] $pad_y
+
+    # ref on Metal4 from the drivers to the follower and the source
+    set high [expr {$mirror_y - 0.45}]
+    rect metal4 [expr {$ref_line_x - 0.15}] [expr {$ref_bottom - 0.16}] [expr {$ref_line_x + 0.15}] [expr {$high + 0.16}]
+    via via3 $ref_line_x [expr {$follow_y + 0.45}] 0.22
+
+    # Pull-up, diode and source in one row on vdd
+    set vdd_y [expr {$mirror_y + 0.45}]
+    set placed {}
+    foreach key {bank_ref_pullup bank_ref_diode bank_ref_source} x {-71.4 -66.6 -59.0} {
+        lassign [mos_at $key $x $mirror_y] columns ring_half - gate_dy
+        tie_outer $columns $mirror_y $ring_half $x
+        strap $columns 0 $vdd_y
+        strap $columns 1 $high
+        set gate_x [expr {([lindex $columns 0] + [lindex $columns 1]) / 2.0}]
+        set pad_y [expr {$mirror_y - $gate_dy}]
+        gate_via $gate_x $pad_y
+        dict set placed $key [list $columns $gate_x $pad_y]
+    }
+    lassign [dict get $placed bank_ref_source] columns_s gate_s pad_s
+    lassign [dict get $placed bank_ref_diode] columns_d gate_d pad_d
+    lassign [dict get $placed bank_ref_pullup] columns_u gate_u pad_u
+    rect metal3 $left_vdd_x [expr {$vdd_y - 0.15}] [lindex $columns_s end] [expr {$vdd_y + 0.15}]
+
+    # iref: pull-up and diode drains, the diode's gate and the source's gate
+    rect metal3 [lindex $columns_u 1] [expr {$high - 0.15}] [lindex $columns_d 1] [expr {$high + 0.15}]
+    rect metal3 [expr {$gate_d - 0.11}] $pad_d [expr {$gate_d + 0.11}] $high
+    rect metal3 [expr {$gate_d - 0.11}] [expr {$pad_d - 0.15}] [expr {$gate_s + 0.11}] [expr {$pad_d + 0.15}]
+    rect metal3 [expr {$gate_s - 0.11}] $pad_s [expr {$gate_s + 0.11}] $pad_d
+
+    # Source drains to ref
+    rect metal3 [expr {$ref_line_x - 0.12}] [expr {$high - 0.15}] [lindex $columns_s 1] [expr {$high + 0.15}]
+    via via3 $ref_line_x $high 0.22
+
+    # iref in from the bias row on the left edge, en0 to the pull-up's gate
+    set link [expr {([lindex $columns_u end] + [lindex $columns_d 0]) / 2.0}]
+    via via3 $link $iref_y 0.22
+    via via4 $iref_x $iref_y 0.22
+    rect metal4 $iref_x [expr {$iref_y - 0.15}] $link [expr {$iref_y + 0.15}]
+    set en0_x [expr {$left_vdd_x - 1.0}]
+    set en0_row [expr {$follow_y + 5.5}]
+    rect metal5 [expr {$en0_x - 0.15}] $en0_y [expr {$en0_x + 0.15}] $en0_row
+    via via4 $en0_x $en0_row 0.22
+    rect metal4 $en0_x [expr {$en0_row - 0.15}] $gate_u [expr {$en0_row + 0.15}]
+    via via3 $gate_u $en0_row 0.22
+    rect metal3 [expr {$gate_u - 0.11}] $en0_row [expr {$gate_u + 0.11}] $pad_u
 }
 
 # ---- routed rows ------------------------------------------------------------
@@ -786,6 +877,7 @@ set bias_entries {
     {pair_sink_buf    ibuf      vss       gate_low  vss}
     {pair_sink_div    idiv      vss       gate_low  vss}
     {pair_sink_var    ivar      vss       gate_low  vss}
+    {pair_sink_ref    iref      vss       gate_low  vss}
     {pair_pass_low_n  ibias     gate_low  en0       vss}
     {pair_pass_low_p  ibias     gate_low  en0_b     vdd}
     {pair_off_low     gate_low  vss       en0_b     vss}
@@ -797,7 +889,7 @@ set bias_entries {
     {pair_inv1_n      en1_b     vss       en1       vss}
     {pair_inv1_p      en1_b     vdd       en1       vdd}
 }
-set bias_upper_nets {vdd vss ibias ibuf idiv ivar gate_low gate_high en0_b en1_b}
+set bias_upper_nets {vdd vss ibias ibuf idiv ivar iref gate_low gate_high en0_b en1_b}
 set bias_lower_nets {en0 en1 en0_b en1_b ibias gate_low gate_high}
 set track_pitch 0.7
 
@@ -858,6 +950,12 @@ proc draw_bias {top} {
     via via3 [expr {$left_vss_x + 0.5}] $y 0.22
     rect metal3 $left_vss_x [expr {$y - 0.16}] [expr {$left_vss_x + 0.5}] [expr {$y + 0.16}]
     via via2 $left_vss_x $y 0.22
+
+    # iref out to the left edge and up to the follower row on Metal5
+    set y [dict get $upper iref]
+    rect metal4 $::iref_x [expr {$y - 0.15}] -30.0 [expr {$y + 0.15}]
+    via via4 $::iref_x $y 0.22
+    rect metal5 [expr {$::iref_x - 0.15}] $y [expr {$::iref_x + 0.15}] $::iref_y
 
     # Pair trunk down to the vdd track
     set y [dict get $upper vdd]

@@ -10,6 +10,7 @@ error, so no figure is printed from a part of the points.
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -275,21 +276,55 @@ def supply(folder):
 
 
 STEP_WINDOW_NS = 40.0     # frequency window after the code step
+REF_PERIOD_NS = 20.0      # one reference cycle of the logic's wait
+
+
+def step_windows(folder, waits):
+    """Frequency of the stepped and the held run in the window after each wait.
+
+    The stepped run (step.wrdata) carries its step time in step_ns; the held
+    run (held.wrdata) stays at the new code for the same time. Returns rows
+    of (wait in cycles, stepped Hz, held Hz, error in counts).
+    """
+    stepped = load(folder, "step")
+    held = load(folder, "held")
+    time_s = waveform.column(stepped, "time")
+    time_h = waveform.column(held, "time")
+    step = float(waveform.column(stepped, "step_ns")[-1]) * 1e-9
+    window = STEP_WINDOW_NS * 1e-9
+    rows = []
+    for wait in waits:
+        start = step + wait * REF_PERIOD_NS * 1e-9
+        stop = start + window
+        if not (time_s[0] < step and stop <= time_s[-1] + 1e-12 and stop <= time_h[-1] + 1e-12):
+            raise MeasureError(f"window after {wait} cycles ({start * 1e9:.1f} ns) is not inside both runs")
+        f_step = waveform.frequency(time_s, waveform.column(stepped, "vd"), start=start, stop=stop)
+        f_held = waveform.frequency(time_h, waveform.column(held, "vd"), start=start, stop=stop)
+        rows.append((wait, f_step, f_held, abs(f_step - f_held) / ONE_COUNT_HZ))
+    return rows
 
 
 def codestep(folder):
-    columns = load(folder, "step")
-    time = waveform.column(columns, "time")
-    vd = waveform.column(columns, "vd")
-    window = STEP_WINDOW_NS * 1e-9
-    start = float(waveform.column(columns, "window_ns")[-1]) * 1e-9
-    if not time[0] < start <= time[-1] - 2 * window + 1e-12:
-        raise MeasureError(f"window at {start * 1e9:.1f} ns leaves no settled span in the run")
-    stepped = waveform.frequency(time, vd, start=start, stop=start + window)
-    settled = waveform.frequency(time, vd, start=time[-1] - window)
-    emit("f_settled_ghz", settled / 1e9)
-    emit("f_window_ghz", stepped / 1e9)
-    emit("step_error_counts", abs(stepped - settled) / ONE_COUNT_HZ)
+    wait = int(round(float(waveform.column(load(folder, "step"), "wait_cycles")[-1])))
+    _, f_step, f_held, error = step_windows(folder, [wait])[0]
+    emit("wait_cycles", wait)
+    emit("f_held_ghz", f_held / 1e9)
+    emit("f_window_ghz", f_step / 1e9)
+    emit("step_error_counts", error)
+
+
+SEQUENCE_WAITS = tuple(range(0, 29, 2))
+
+
+def codestep_sequence(folder, record=None):
+    """Error against the wait, printed and written as a csv record."""
+    rows = step_windows(folder, SEQUENCE_WAITS)
+    lines = ["wait_cycles,f_step_ghz,f_held_ghz,error_counts"]
+    for wait, f_step, f_held, error in rows:
+        emit(f"error_w{wait:02d}_counts", error)
+        lines.append(f"{wait},{f_step / 1e9:.7f},{f_held / 1e9:.7f},{error:.4f}")
+    if record:
+        Path(record).write_text("\n".join(lines) + "\n")
 
 
 # ============================================================================
@@ -412,6 +447,7 @@ BENCHES = {
     "startup": startup,
     "supply": supply,
     "codestep": codestep,
+    "codestep_sequence": codestep_sequence,
     "extract_match": extract_match,
     "count": count,
     "phase_noise": phase_noise,
@@ -419,15 +455,19 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+    if len(argv) not in (2, 3, 4) or argv[1] not in BENCHES or (len(argv) == 4 and argv[1] != "codestep_sequence"):
         print(f"usage: python3 -m meas.figures {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        print("       python3 -m meas.figures codestep_sequence FOLDER RECORD.csv", file=sys.stderr)
         return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    folder = argv[2] if len(argv) >= 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](folder)
+        if len(argv) == 4:
+            codestep_sequence(folder, argv[3])
+        else:
+            BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

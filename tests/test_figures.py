@@ -222,32 +222,68 @@ def test_supply_without_off_run_fails(tmp_path):
 
 # ---- code step ------------------------------------------------------------------
 
-def step_run(folder, stepped, settled, window_ns=100.0, stop=300e-9):
-    """A tone at `stepped` from the window's start for 40 ns, then at `settled`."""
+def step_run(folder, stepped, held, wait=10, step_ns=40.0, stop=None, held_stop=None):
+    """A stepped run at `stepped` through the window after `wait` cycles and
+    at `held` elsewhere, and a held run at `held` throughout."""
+    window_start = (step_ns + wait * figures.REF_PERIOD_NS) * 1e-9
+    window_stop = window_start + figures.STEP_WINDOW_NS * 1e-9
+    stop = stop or window_stop + 1e-9
     time = np.arange(0, stop, STEP)
-    start, change = window_ns * 1e-9, window_ns * 1e-9 + 40e-9
-    phase = np.where(time < change, stepped * time, stepped * change + settled * (time - change))
-    write(folder, "step", vd=0.6 * np.sin(2 * math.pi * phase), window_ns=np.full(len(time), window_ns))
+    inside = (time >= window_start) & (time < window_stop)
+    phase = np.cumsum(np.where(inside, stepped, held)) * STEP
+    length = len(time)
+    write(folder, "step", vd=0.6 * np.sin(2 * math.pi * phase + 0.3),
+          step_ns=np.full(length, step_ns), wait_cycles=np.full(length, float(wait)))
+    held_time = np.arange(0, held_stop or stop, STEP)
+    write(folder, "held", vd=0.6 * np.sin(2 * math.pi * held * held_time + 0.3))
 
 
 def test_codestep_error_counts(tmp_path, capsys):
     step_run(tmp_path, 1.60e9 + 3 * figures.ONE_COUNT_HZ, 1.60e9)
     figures.codestep(tmp_path)
     found = figures_of(capsys)
-    assert found["step_error_counts"] == pytest.approx(3.0, rel=2e-3)
-    assert found["f_settled_ghz"] == pytest.approx(1.60, rel=1e-5)
+    assert found["step_error_counts"] == pytest.approx(3.0, rel=5e-3)
+    assert found["f_held_ghz"] == pytest.approx(1.60, rel=1e-5)
+    assert found["wait_cycles"] == 10
 
 
 def test_codestep_low_window_reads_positive(tmp_path, capsys):
     step_run(tmp_path, 1.60e9 - 2 * figures.ONE_COUNT_HZ, 1.60e9)
     figures.codestep(tmp_path)
-    assert figures_of(capsys)["step_error_counts"] == pytest.approx(2.0, rel=2e-3)
+    assert figures_of(capsys)["step_error_counts"] == pytest.approx(2.0, rel=5e-3)
 
 
-def test_codestep_window_outside_run_fails(tmp_path):
-    step_run(tmp_path, 1.60e9, 1.60e9, window_ns=250.0)
+def test_codestep_window_follows_the_wait(tmp_path, capsys):
+    # the window after 4 cycles is off by 3 counts, the one after 10 matches
+    step_run(tmp_path, 1.60e9 + 3 * figures.ONE_COUNT_HZ, 1.60e9, wait=4, stop=300e-9)
+    rows = figures.step_windows(tmp_path, [4, 10])
+    assert rows[0][3] == pytest.approx(3.0, rel=5e-3)
+    assert rows[1][3] == pytest.approx(0.0, abs=0.02)
+
+
+def test_codestep_held_run_too_short_fails(tmp_path):
+    step_run(tmp_path, 1.60e9, 1.60e9, held_stop=200e-9)
     with pytest.raises(MeasureError):
         figures.codestep(tmp_path)
+
+
+def test_codestep_without_held_run_fails(tmp_path):
+    step_run(tmp_path, 1.60e9, 1.60e9)
+    (tmp_path / "held.wrdata").unlink()
+    with pytest.raises(MeasureError):
+        figures.codestep(tmp_path)
+
+
+def test_codestep_sequence_record(tmp_path, capsys):
+    step_run(tmp_path, 1.60e9 - 2 * figures.ONE_COUNT_HZ, 1.60e9, wait=6, stop=700e-9)
+    record = tmp_path / "record.csv"
+    figures.codestep_sequence(tmp_path, record)
+    found = figures_of(capsys)
+    assert found["error_w06_counts"] == pytest.approx(2.0, rel=5e-3)
+    assert found["error_w28_counts"] == pytest.approx(0.0, abs=0.02)
+    lines = record.read_text().splitlines()
+    assert lines[0].startswith("wait_cycles,")
+    assert len(lines) == 1 + len(figures.SEQUENCE_WAITS)
 
 
 # ---- extract_match and count ------------------------------------------------------

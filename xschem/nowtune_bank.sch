@@ -4,58 +4,119 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -440 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -600 -200 0 0 {name=p1 lab=en0}
+C {iopin.sym} -600 -720 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -600 -480 0 0 {name=p1 lab=en0}
 C {iopin.sym} 1100 -140 0 0 {name=p2 lab=tp}
 C {iopin.sym} 1100 -260 0 0 {name=p3 lab=tn}
 C {iopin.sym} -600 1600 0 0 {name=p4 lab=vss}
-N -600 -440 -200 -440 {lab=vdd}
-N -200 -440 -200 -410 {lab=vdd}
-C {sg13g2_pr/rhigh.sym} -200 -380 0 0 {name=RREF_TOP
-w=1u
-l=8.8u
+C {iopin.sym} 540 -620 0 1 {name=p11 lab=iref}
+N -600 -720 -300 -720 {lab=vdd}
+N -300 -720 180 -720 {lab=vdd}
+N 180 -720 360 -720 {lab=vdd}
+N 360 -720 480 -720 {lab=vdd}
+N -300 -720 -300 -680 {lab=vdd}
+C {sg13g2_pr/rhigh.sym} -300 -650 0 0 {name=RREF_TOP
+w=0.5u
+l=10u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {line reference 0.69 V, 7 kohm: lifts the MSB's 64 off nodes within the logic's wait} -160 -400 0 0 0.18 0.18 {layer=4}
-N -200 -350 -200 -335 {lab=ref}
-N -200 -335 -200 -320 {lab=ref}
-N -200 -335 -100 -335 {lab=ref}
-N -100 -335 -100 -320 {lab=ref}
-N -100 -335 0 -335 {lab=ref}
-C {lab_pin.sym} 0 -335 0 1 {name=l1 lab=ref}
-C {sg13g2_pr/rhigh.sym} -200 -290 0 0 {name=RREF_BOT
-w=1u
-l=11.6u
+T {divider to the follower's gate: 0.27 V, 6 kohm} -260 -670 0 0 0.18 0.18 {layer=4}
+N -300 -620 -300 -605 {lab=ref_gate}
+N -300 -605 -300 -590 {lab=ref_gate}
+N -300 -605 -200 -605 {lab=ref_gate}
+N -200 -605 -100 -605 {lab=ref_gate}
+C {lab_wire.sym} -150 -605 0 0 {name=l54 lab=ref_gate}
+C {sg13g2_pr/rhigh.sym} -300 -560 0 0 {name=RREF_BOT
+w=0.5u
+l=2.85u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/cap_cmim.sym} -100 -290 0 0 {name=CREF
+N -200 -605 -200 -590 {lab=ref_gate}
+C {sg13g2_pr/cap_cmim.sym} -200 -560 0 0 {name=CREF
 model=cap_cmim
 w=10u
 l=10u
 m=1
 spiceprefix=X}
-T {reference filter} -60 -290 0 0 0.18 0.18 {layer=4}
-C {lab_pin.sym} -100 -260 0 1 {name=l2 lab=vss}
-N -200 -260 -200 -245 {lab=ref_low}
-N -200 -245 -200 -230 {lab=ref_low}
-C {lab_pin.sym} -200 -245 0 1 {name=l3 lab=ref_low}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -200 0 0 {name=MREF_EN
+T {gate filter} -190 -545 0 0 0.18 0.18 {layer=4}
+N -300 -530 -300 -510 {lab=ref_low}
+C {lab_wire.sym} -300 -520 0 1 {name=l3 lab=ref_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 -480 0 0 {name=MREF_EN
 l=0.13u
 w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-T {cuts the divider at en0 = 0: off current} -160 -200 0 0 0.18 0.18 {layer=4}
-N -600 -200 -240 -200 {lab=en0}
-C {lab_pin.sym} -200 -170 0 1 {name=l4 lab=vss}
-C {lab_pin.sym} -200 -200 0 1 {name=l5 lab=vss}
+T {cuts the divider at en0 = 0: off current} -400 -440 0 0 0.18 0.18 {layer=4}
+N -600 -480 -340 -480 {lab=en0}
+C {lab_pin.sym} -300 -480 0 1 {name=l5 lab=vss}
+N -300 -450 -300 -420 {lab=vss}
+N -200 -530 -200 -420 {lab=vss}
+N -300 -420 -200 -420 {lab=vss}
+N -200 -420 -60 -420 {lab=vss}
+N -60 -420 0 -420 {lab=vss}
+C {lab_pin.sym} 0 -420 0 1 {name=l4 lab=vss}
+N -100 -605 -100 -560 {lab=ref_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -560 0 0 {name=MREF_FOLLOW
+l=0.13u
+w=96u
+ng=24
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {follower, well at ref: weak inversion, 4 mV for 12 uA of load} -40 -540 0 0 0.18 0.18 {layer=4}
+C {lab_pin.sym} -60 -560 0 1 {name=l2 lab=ref}
+N -60 -530 -60 -420 {lab=vss}
+N -60 -590 -60 -620 {lab=ref}
+N -60 -620 180 -620 {lab=ref}
+C {lab_wire.sym} 60 -620 0 0 {name=l1 lab=ref}
+N 180 -640 180 -620 {lab=ref}
+N 180 -720 180 -700 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -670 0 1 {name=MREF_SOURCE
+l=0.5u
+w=24u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {top source 1:6, 150 uA: ten times the load} 120 -780 0 0 0.18 0.18 {layer=4}
+C {lab_pin.sym} 180 -670 0 0 {name=l55 lab=vdd}
+N 220 -670 270 -670 {lab=iref}
+N 270 -670 320 -670 {lab=iref}
+N 270 -670 270 -620 {lab=iref}
+N 270 -620 360 -620 {lab=iref}
+N 360 -620 480 -620 {lab=iref}
+N 480 -620 540 -620 {lab=iref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -670 0 0 {name=MREF_DIODE
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {mirror diode for the 25 uA sink} 300 -760 0 0 0.18 0.18 {layer=4}
+C {lab_pin.sym} 360 -670 0 1 {name=l57 lab=vdd}
+N 360 -720 360 -700 {lab=vdd}
+N 360 -640 360 -620 {lab=iref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -670 0 0 {name=MREF_PULLUP
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {holds the source off at en0 = 0} 420 -590 0 0 0.18 0.18 {layer=4}
+C {lab_pin.sym} 440 -670 0 0 {name=l58 lab=en0}
+C {lab_pin.sym} 480 -670 0 1 {name=l59 lab=vdd}
+N 480 -720 480 -700 {lab=vdd}
+N 480 -640 480 -620 {lab=iref}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CFIX_P
 model=cap_cmim
 w=27.0u

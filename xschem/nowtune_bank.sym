@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -10 120 -10 {}
-L 4 -120 240 120 240 {}
-L 4 -120 -10 -120 240 {}
-L 4 120 -10 120 240 {}
+L 4 -120 250 120 250 {}
+L 4 -120 -10 -120 250 {}
+L 4 120 -10 120 250 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=tp dir=inout}
 L 4 -140 10 -120 10 {}
 T {tp} -115 4 0 0 0.2 0.2 {}
@@ -38,11 +38,14 @@ T {b0} -115 144 0 0 0.2 0.2 {}
 B 5 -142.5 167.5 -137.5 172.5 {name=en0 dir=inout}
 L 4 -140 170 -120 170 {}
 T {en0} -115 164 0 0 0.2 0.2 {}
-B 5 -142.5 187.5 -137.5 192.5 {name=vdd dir=inout}
+B 5 -142.5 187.5 -137.5 192.5 {name=iref dir=inout}
 L 4 -140 190 -120 190 {}
-T {vdd} -115 184 0 0 0.2 0.2 {}
-B 5 -142.5 207.5 -137.5 212.5 {name=vss dir=inout}
+T {iref} -115 184 0 0 0.2 0.2 {}
+B 5 -142.5 207.5 -137.5 212.5 {name=vdd dir=inout}
 L 4 -140 210 -120 210 {}
-T {vss} -115 204 0 0 0.2 0.2 {}
-T {@symname} -60 245 0 0 0.25 0.25 {}
+T {vdd} -115 204 0 0 0.2 0.2 {}
+B 5 -142.5 227.5 -137.5 232.5 {name=vss dir=inout}
+L 4 -140 230 -120 230 {}
+T {vss} -115 224 0 0 0.2 0.2 {}
+T {@symname} -60 255 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}

@@ -16,6 +16,7 @@ C {iopin.sym} -600 -250 0 1 {name=p7 lab=en0}
 C {iopin.sym} 460 310 0 0 {name=p8 lab=ibuf}
 C {iopin.sym} 610 310 0 0 {name=p9 lab=idiv}
 C {iopin.sym} 760 310 0 0 {name=p10 lab=ivar}
+C {iopin.sym} 810 470 0 0 {name=p11 lab=iref}
 N -600 -450 -440 -450 {}
 N -440 -450 920 -450 {}
 N 920 -450 1080 -450 {}
@@ -125,7 +126,8 @@ N 140 240 200 240 {}
 N 200 240 360 240 {}
 N 360 240 510 240 {}
 N 510 240 660 240 {}
-N 660 240 860 240 {}
+N 660 240 680 240 {}
+N 680 240 860 240 {}
 C {lab_wire.sym} 300 240 0 0 {name=l90 lab=gate_low}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=MOFF_LOW
 l=0.13u
@@ -215,6 +217,19 @@ N 700 310 760 310 {}
 C {lab_pin.sym} 700 370 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 700 340 0 1 {name=l31 lab=vss}
 T {varactor bias sink: half width, 25 uA} 640 380 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 730 500 0 0 {name=MSINK_REF
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 710 500 680 500 {}
+N 680 500 680 240 {}
+N 750 470 810 470 {}
+C {lab_pin.sym} 750 530 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 750 500 0 1 {name=l35 lab=vss}
+T {bank line reference sink: half width, 25 uA} 690 550 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 340 0 0 {name=MTAIL_LOW
 l=0.5u
 w=96u

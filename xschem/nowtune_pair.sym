@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -10 120 -10 {}
-L 4 -120 240 120 240 {}
-L 4 -120 -10 -120 240 {}
-L 4 120 -10 120 240 {}
+L 4 -120 250 120 250 {}
+L 4 -120 -10 -120 250 {}
+L 4 120 -10 120 250 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=vdd dir=inout}
 L 4 -140 10 -120 10 {}
 T {vdd} -115 4 0 0 0.2 0.2 {}
@@ -44,5 +44,8 @@ T {idiv} -115 184 0 0 0.2 0.2 {}
 B 5 -142.5 207.5 -137.5 212.5 {name=ivar dir=inout}
 L 4 -140 210 -120 210 {}
 T {ivar} -115 204 0 0 0.2 0.2 {}
-T {@symname} -60 245 0 0 0.25 0.25 {}
+B 5 -142.5 227.5 -137.5 232.5 {name=iref dir=inout}
+L 4 -140 230 -120 230 {}
+T {iref} -115 224 0 0 0.2 0.2 {}
+T {@symname} -60 255 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}

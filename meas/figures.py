@@ -329,22 +329,6 @@ def phase_noise_dbc(current_density, frequency, amplitude_pk, offset=OFFSET_HZ,
     return 10 * np.log10(ratio)
 
 
-def phase_noise(folder):
-    columns = load(folder, "swing")
-    time = waveform.column(columns, "time")
-    vd = waveform.column(columns, "vd")
-    start = SETTLED_NS * 1e-9
-    frequency = waveform.frequency(time, vd, start=start)
-    amplitude = 0.5 * waveform.swing_pp(time, vd, start=start)
-    noise = waveform.read_wrdata(os.path.join(folder, "noise.wrdata"))
-    scale = waveform.column(noise, "frequency")
-    density = float(np.interp(frequency, scale, waveform.column(noise, "density")))
-    emit("f_osc_ghz", frequency / 1e9)
-    emit("swing_pk_v", amplitude)
-    emit("noise_density_pa_rthz", density * 1e12)
-    emit("pn_1mhz_dbc", phase_noise_dbc(density, frequency, amplitude))
-
-
 # ============================================================================
 # Whole circuit with the logic
 # ============================================================================
@@ -414,7 +398,6 @@ BENCHES = {
     "codestep": codestep,
     "extract_match": extract_match,
     "count": count,
-    "phase_noise": phase_noise,
 }
 
 

@@ -5,6 +5,8 @@
 
     python3 -m meas.noise                 the phase_noise bench, in $SIGNOFF_DIR
     python3 -m meas.noise nodes NETLIST   list the FM nodes of a core netlist
+    python3 -m meas.noise record OUT TITLE FOLDER...
+                                          one CSV of the terms of several runs
 
 The estimate is the tank's own term (white noise current across the tank at
 the DC operating point, converted with the settled swing) plus the FM of every
@@ -833,6 +835,39 @@ def bench():
     emit("cpu_seconds", child_seconds() - start)
 
 
+def read_terms(path):
+    """Corner and rows of a bench run's noise_terms.csv."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+    match = re.match(r"# .*corner (\w+):", lines[0]) if lines else None
+    if not match or len(lines) < 3 or lines[1] != CSV_COLUMNS:
+        raise MeasureError(f"{path}: not a noise_terms.csv of the phase_noise bench")
+    width = len(CSV_COLUMNS.split(","))
+    for line in lines[2:]:
+        fields = line.split(",")
+        if len(fields) != width:
+            raise MeasureError(f"{path}: {line!r} has {len(fields)} fields, not {width}")
+        try:
+            float(fields[-1])
+        except ValueError:
+            raise MeasureError(f"{path}: {line!r} has no term") from None
+    return match.group(1), lines[2:]
+
+
+def record(out, title, folders):
+    """One CSV of every corner's terms and totals, under a title line naming the run."""
+    rows = []
+    for folder in folders:
+        corner, lines = read_terms(os.path.join(folder, "noise_terms.csv"))
+        rows += [f"{corner},{line}" for line in lines]
+    with open(out, "w") as handle:
+        handle.write(f"# {title}\n")
+        handle.write("corner," + CSV_COLUMNS + "\n")
+        handle.write("\n".join(rows) + "\n")
+
+
 def list_nodes(path):
     with open(path) as handle:
         nodes, _ = fm_nodes(handle.read(), top_text())
@@ -846,8 +881,10 @@ def main(argv):
             bench()
         elif len(argv) == 3 and argv[1] == "nodes":
             list_nodes(argv[2])
+        elif len(argv) >= 5 and argv[1] == "record":
+            record(argv[2], argv[3], argv[4:])
         else:
-            print("usage: python3 -m meas.noise [nodes NETLIST]", file=sys.stderr)
+            print("usage: python3 -m meas.noise [nodes NETLIST | record OUT TITLE FOLDER...]", file=sys.stderr)
             return 2
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)

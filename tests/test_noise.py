@@ -360,3 +360,27 @@ def test_klu_warning_is_not_an_error():
     assert not noise.SPICE_ERROR.search("Warning: singular matrix:  check node xdut.tn\n")
     assert noise.SPICE_ERROR.search("Error: singular matrix\n")
     assert noise.SPICE_ERROR.search("doAnalyses: TRAN:  Timestep too small\n")
+
+
+# ---- record ------------------------------------------------------------------------
+
+def test_record_joins_corners(tmp_path):
+    for corner in ("tt", "ss_cold"):
+        (tmp_path / corner).mkdir()
+        text = read("noise_terms_tt.csv").replace("corner tt:", f"corner {corner}:")
+        (tmp_path / corner / "noise_terms.csv").write_text(text)
+    out = tmp_path / "record.csv"
+    noise.record(str(out), "a title", [str(tmp_path / "tt"), str(tmp_path / "ss_cold")])
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# a title"
+    assert lines[1] == "corner," + noise.CSV_COLUMNS
+    assert lines[2] == "tt,wide,xvar_vbias,drive,1,97.7400,109.7070,-102.40"
+    assert lines[-1] == "ss_cold,wide,estimate,total,,,,-102.90"
+
+
+def test_record_of_garbled_or_missing_terms_fails(tmp_path):
+    (tmp_path / "noise_terms.csv").write_text(read("noise_terms_garbled.csv"))
+    with pytest.raises(MeasureError):
+        noise.record(str(tmp_path / "out.csv"), "title", [str(tmp_path)])
+    with pytest.raises(MeasureError):
+        noise.record(str(tmp_path / "out.csv"), "title", [str(tmp_path / "absent")])

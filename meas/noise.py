@@ -58,6 +58,7 @@ INJECTIONS = {
 # through the .ac gain like drive nodes rather than by a transient point of
 # their own.
 GAINED_ROLES = ("drive", "gate")
+VARACTOR_ROLES = ("narrow", "wide", "channel")
 
 SUPPLY_PORTS = ("vdd", "vss")
 TANK_PORTS = ("tp", "tn")
@@ -278,7 +279,7 @@ def fm_nodes(text, top_text, code=CODE, core_path=CORE_PATH):
                 if node in coupled:
                     roles[node] = state
             roles[gate] = "gate"
-        if bulk not in fixed:
+        if bulk not in fixed | {drain, source}:
             raise MeasureError(f"{here}: bulk on {bulk}, which no rule gives a sensitivity")
     roles[ports["ct"]] = "ct"
     for node in coupled:
@@ -316,7 +317,7 @@ def assign_varactor_k(nodes, varactors, kw, kn):
     if "narrow" not in totals:
         raise MeasureError("no varactor has its gate on vtune")
     for node in by_full.values():
-        if node.role in ("narrow", "wide", "channel"):
+        if node.role in VARACTOR_ROLES:
             node.k = 0.0
     for _, width, gate, channel in varactors:
         role = by_full[gate].role
@@ -443,15 +444,18 @@ def continued(terms, per_line=4):
     return "\n+ + ".join(lines)
 
 
-def probe_lines(nodes, classes, weights=None):
-    """Probes of every node, sums of each class, injections and the deviation source.
+def probe_lines(nodes, classes, weights=None, probed=None):
+    """Probes of the nodes, sums of each class, injections and the deviation source.
 
     Every node is read through a noiseless B-source copy, because ngspice's
-    control language cannot name the bracketed nodes of a bus instance.
+    control language cannot name the bracketed nodes of a bus instance. The
+    transient deck probes only the roles it saves, since each B source is
+    evaluated at every time step.
     """
     lines = ["* probes of the FM nodes"]
     for index, node in enumerate(nodes):
-        lines.append(f"bprobe{index} probe{index} 0 v = v({node.full})")
+        if probed is None or node.role in probed:
+            lines.append(f"bprobe{index} probe{index} 0 v = v({node.full})")
     lines.append("* class sums and bench injections")
     lines.append(".param " + " ".join(f"inj_{name}=0" for name in classes))
     for name, members in classes.items():
@@ -460,7 +464,7 @@ def probe_lines(nodes, classes, weights=None):
             lines.append(f"iinj_{name}{index} 0 {node.full} dc {{inj_{name} * 1u}}")
     lines.append("* unit currents for the gains of drive nodes")
     for index, node in enumerate(nodes):
-        if node.role in GAINED_ROLES:
+        if probed is None and node.role in GAINED_ROLES:
             lines.append(f"iac{index} 0 {node.full} dc 0 ac 0")
     if weights is not None:
         lines.append("* frequency deviation in MHz")
@@ -491,7 +495,7 @@ def gain_points():
 
 
 def tran_deck(common, nodes, classes):
-    varactor = [(index, node) for index, node in enumerate(nodes) if node.role in ("narrow", "wide", "channel")]
+    varactor = [(index, node) for index, node in enumerate(nodes) if node.role in VARACTOR_ROLES]
     saves = [f"sum_{name}" for name in classes] + [f"probe{index}" for index, _ in varactor]
     lets = [f"let s_{name} = v(sum_{name})" for name in classes]
     lets += [f"let n_{node.label} = v(probe{index})" for index, node in varactor]
@@ -506,12 +510,13 @@ def tran_deck(common, nodes, classes):
                                              saves=" ".join(saves), stop=f"{STOP_NS:g}",
                                              lets="\n".join(lets), label=label, vectors=" ".join(vectors)))
     return HARNESS.substitute(common, title=f"gain and injection points at code {CODE}", solver=" klu",
-                              probes=probe_lines(nodes, classes), nodeset="", control="\n".join(control))
+                              probes=probe_lines(nodes, classes, probed=VARACTOR_ROLES), nodeset="",
+                              control="\n".join(control))
 
 
 def deviation_weights(nodes, classes, sensitivities):
     """Terms of the deviation source: node or class sum, and K in MHz/V."""
-    weights = [(node.full, node.k) for node in nodes if node.role in ("narrow", "wide", "channel")]
+    weights = [(node.full, node.k) for node in nodes if node.role in VARACTOR_ROLES]
     weights += [(f"sum_{name}", sensitivities[name]) for name in classes]
     return weights
 
@@ -670,7 +675,7 @@ def injection_runs(points, classes, nodes):
     """df (MHz) and the dV of every class sum and varactor node in each injection run."""
     base = points["base"]
     names = [f"s_{name}" for name in classes] + [f"n_{node.label}" for node in nodes
-                                                 if node.role in ("narrow", "wide", "channel")]
+                                                 if node.role in VARACTOR_ROLES]
     runs = {}
     for name in classes:
         point = points[f"inj_{name}"]
@@ -750,12 +755,12 @@ CSV_COLUMNS = "mode,node,role,nodes,k_mhz_v,vn_nv_rthz,term_dbc"
 
 def print_mode(mode, report):
     point = report["point"]
-    print(f"{MODE_NAMES[mode]} mode, code {CODE}, Vtune {PARK_V:g} V: {point['frequency'] / 1e9:.4f} GHz, "
+    print(f"# {MODE_NAMES[mode]} mode, code {CODE}, Vtune {PARK_V:g} V: {point['frequency'] / 1e9:.4f} GHz, "
           f"swing {point['amplitude']:.3f} V peak")
-    print(f"{'node':<22} {'role':<8} {'nodes':>5} {'K (MHz/V)':>10} {'v_n (nV/rtHz)':>14} {'term (dBc/Hz)':>14}")
+    print(f"# {'node':<22} {'role':<8} {'nodes':>5} {'K (MHz/V)':>10} {'v_n (nV/rtHz)':>14} {'term (dBc/Hz)':>14}")
     for label, role, count, k, noise, term in sorted(report["rows"], key=lambda row: -row[5]):
-        print(f"{label:<22} {role:<8} {count:>5} {k:>10.3f} {noise * 1e9:>14.3f} {term:>14.1f}")
-    print(f"tank term {report['tank']:.1f}, FM total {report['fm_total']:.1f}, "
+        print(f"# {label:<22} {role:<8} {count:>5} {k:>10.3f} {noise * 1e9:>14.3f} {term:>14.1f}")
+    print(f"# tank term {report['tank']:.1f}, FM total {report['fm_total']:.1f}, "
           f"estimate {report['estimate']:.1f} dBc/Hz")
 
 
@@ -805,7 +810,7 @@ def bench():
     kw, kn = gains(points)
     assign_varactor_k(nodes, varactors, kw, kn)
     known = {node.label: node.k for node in nodes
-             if node.role in ("narrow", "wide", "channel")}
+             if node.role in VARACTOR_ROLES}
     sensitivities = solve_sensitivities(injection_runs(points, classes, nodes), classes, known)
     for node in nodes:
         if node.role in sensitivities:
@@ -830,7 +835,7 @@ def bench():
 
     for key, figure in (("estimate", "pn_1mhz_dbc"), ("fm_total", "fm_total_dbc")):
         mode, value = worse_mode(reports, key)
-        print(f"worse {key.replace('_', ' ')} in {MODE_NAMES[mode]} mode")
+        print(f"# worse {key.replace('_', ' ')} in {MODE_NAMES[mode]} mode")
         emit(figure, value)
     emit("cpu_seconds", child_seconds() - start)
 

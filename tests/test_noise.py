@@ -384,3 +384,18 @@ def test_record_of_garbled_or_missing_terms_fails(tmp_path):
         noise.record(str(tmp_path / "out.csv"), "title", [str(tmp_path)])
     with pytest.raises(MeasureError):
         noise.record(str(tmp_path / "out.csv"), "title", [str(tmp_path / "absent")])
+
+
+def test_varactor_with_its_well_on_its_channel_is_read():
+    text = read("noise_core.spice").replace("XMWIDE_P   sd_p ctrl_wide sd_p vss sg13_lv_nmos",
+                                            "XMWIDE_P   sd_p ctrl_wide sd_p sd_p sg13_lv_pmos")
+    nodes, varactors = noise.fm_nodes(text, read("noise_top.spice"))
+    assert by_label(nodes)["xvar_sd_p"].role == "channel"
+    assert len(varactors) == 4
+
+
+def test_bulk_on_a_node_of_no_rule_fails():
+    text = read("noise_core.spice").replace("XMWIDE_P   sd_p ctrl_wide sd_p vss sg13_lv_nmos",
+                                            "XMWIDE_P   sd_p ctrl_wide sd_p vbias sg13_lv_pmos")
+    with pytest.raises(MeasureError, match="bulk"):
+        noise.fm_nodes(text, read("noise_top.spice"))

@@ -348,3 +348,158 @@ hundreds of pF needs vpark buffered, which is open in `signoff/pending`. At
 the moment the switch closes, the filter shares its charge with the MIM on
 vpark and pulls vpark itself to the filter's level (0.115 V for 10 pF from
 0 V at tt, read from that run's waveform); both then settle together.
+
+## 12 Phase-Noise Estimate
+
+The phase_noise bench (`meas/noise.py`, a command bench over the core,
+buffer and prescaler cells) estimates the phase noise at 1 MHz offset at
+code 32 and Vtune 0.6 V in wide and narrow mode. The estimate is the tank's
+own term plus the FM of every node whose voltage moves the frequency. It is
+an estimate from .noise at the DC operating point, because ngspice has no
+periodic noise analysis. It leaves out flicker up-conversion, the tail's
+noise folded from twice the carrier, the pair's cyclostationary gain and the
+varactor's large-signal averaging of v_n.
+
+### 12.1 Node List
+
+The node list is read from the core netlist that is simulated (Magic's
+merged extraction under `signoff run`, the schematic with `--schematic`).
+It holds every node on a terminal of a kit MOS, MIM or resistor of the core
+other than tp, tn, vdd and vss. A node one MIM from tp or tn is a tank node,
+and so are the gate and channel of any MOS on such a node: a MOS with its
+source on its drain is a varactor, any other is a bank switch, whose bit
+gives the node's state at code 32. The centre tap ct is a tank node too.
+Every other node is a drive node, which acts through the nodes it drives. A
+node one MIM from the tank on no varactor or switch, or a MOS bulk on a node
+that no rule covers, stops the bench, so a change of the cells cannot drop a
+node unseen. The extracted core and the schematic give the same 160 nodes at
+code 32 (62 off and 64 on nodes of the bank, 6 switch gates, 2 varactor
+channels, 2 varactor gates, ct and 23 drive nodes).
+
+The sensitivity K of each kind of node comes from the sources below.
+
+| node | K |
+|---|---|
+| vtune (narrow segment's gate) | Kn, from narrow mode at Vtune 0.55 and 0.65 V |
+| ctrl_wide (wide segment's gate) | Kw - Kn, with Kw from wide mode at 0.55 and 0.65 V |
+| sd_p, sd_n (varactor channels) | -Kw/2 each, since every varactor moves the frequency with its gate and against its channel, shared by width within its segment |
+| off and on nodes of the bank | one K per node for each state, from 0.5 uA injected into every node of that state |
+| ct | from 200 uA injected into ct |
+| drive nodes and the switch gates | K_eff = sum of K_i v_i / v_node for a current into the node at 1 MHz (.ac), as its magnitude with the sign of its real part |
+
+Each injection is a 30 ns point of the macro with the current present from
+the operating point, and K follows from its frequency and the mean levels
+over 10 to 30 ns against a base point without injection. The three
+injections are solved together, and the varactor nodes' shifts are taken
+off first, because each injection moves other nodes as well (200 uA into ct
+lifts every off node by about 2.3 mV). The current into ct is taken from the
+pair's current, so the swing falls with it (1.650 to 1.597 Vpp
+differential at tt) and K of ct holds the swing's effect on the frequency as
+well as the level's. That is the K that a low-frequency noise current of the
+tail sees at ct.
+
+The switch gates sit at a rail, where the switch is deep off or fully on and
+its gate moves the tank's loss rather than its capacitance. A first cut of
+the bench injected 100 uA into every gate and read -0.72 MHz/V at tt and
+-1.41 MHz/V at ss_cold (-166 and -161 dBc/Hz against the 1 kohm drive).
+Through the .ac gain they read -190 to -209 dBc/Hz. Both are more than 50 dB
+below the FM total, so the gates are taken through the .ac gain, which saves
+a transient point.
+
+The bench's ibias reaches the macro through a kit PMOS mirror (two
+sg13_lv_pmos of 8 um by 2 um, 2 fingers) from the bench's ideal 50 uA,
+because an ideal source is noiseless in .noise. The ibias node then carries
+19.5 nV/rtHz at 1 MHz at tt. The mirror's output has 0.27 V less VSD than
+its diode and delivers 49.5 uA at tt, 1 % under the 50 uA of the other
+benches.
+
+### 12.2 Terms
+
+Each node's term is (K v_n)^2 / (2 f_m^2) with v_n from one .noise of the
+node at f_m = 1 MHz. The bank's off and on nodes are printed as one sum for
+each state, whose .noise carries their correlation through the line. The FM
+total is one .noise of a noiseless B source that forms the frequency
+deviation, df = sum of K_i v(node_i) over the tank nodes, so it carries
+every correlation between them. The terms of drive nodes are each one
+node's view through the tank nodes and do not add. At tt in wide mode vpark
+reads -101.7 dBc/Hz, vbias -102.4 and ivar -103.9, while the total is
+-102.9, because ivar's noise lifts vpark and the follower's sink together
+and part of it cancels at vbias.
+
+The tank term is taken as before: .noise of the current across tp and tn
+from 1.3 to 1.9 GHz, interpolated at the oscillation frequency and
+converted with the settled swing. Wide mode takes the frequency and swing of
+the base point, narrow mode the mean of its two gain points.
+
+### 12.3 Figures Before the Bias Redesign
+
+The figures below are from `signoff sim signoff/nowtune.toml phase_noise
+--corner CORNER -j 1` on the extracted core, with the buffer and prescaler
+as schematics (bench of 434a193 on the circuits of 1d418ff, runs of
+2026-12-23). Every node's term is in `doc/records/phase_noise_before.csv`.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Kw and Kn (MHz/V) | -98.0 and -43.4 | -96.7 and -41.7 | -102.9 and -45.0 |
+| K of one off node, one on node and ct (MHz/V) | 0.027, 0.089, 266 | 0.024, 0.228, 213 | 0.030, 0.045, 280 |
+| tank term (dBc/Hz) | -129.4 | -130.8 | -127.6 |
+| FM total, wide and narrow (dBc/Hz) | -102.9 and -111.7 | -102.0 and -111.5 | -102.9 and -111.4 |
+| estimate, wide and narrow (dBc/Hz) | -102.9 and -111.7 | -102.0 and -111.4 | -102.9 and -111.3 |
+
+The stretch row of -110 dBc/Hz is missed in wide mode at every corner by
+7 to 8 dB, as the review of the drawn macro found from the bias chain alone
+(nowtune Design Review of the Plan, section 5). The bench's earlier figure
+of -127.7 to -130.8 dBc/Hz was the tank term alone.
+
+The largest terms in each mode are listed below (tt, with ss_cold in
+parentheses, in dBc/Hz).
+
+| node | v_n at tt (nV/rtHz) | wide mode | narrow mode |
+|---|---|---|---|
+| vpark | 141.3 | -101.7 (-100.8) | -111.3 (-110.7) |
+| vbias | 109.7 | -102.4 (-101.4) | -103.2 (-102.5) |
+| ivar (the bias mirror's input) | 22.4 | -103.9 (-102.4) | -115.2 (-114.1) |
+| sd_p and sd_n, each | 109.7 | -108.4 (-107.2) | -108.6 (-107.5) |
+| ctrl_wide | 9.4 wide, 138.2 narrow | -128.8 (-118.9) | -105.5 (-104.3) |
+| tail gate (gate_low) | 20.7 | -111.8 (-106.7) | -116.8 (-116.0) |
+| ibias | 19.5 | -112.4 (-111.5) | -117.3 (-120.8) |
+| ct | 9.0 | -115.5 (-114.5) | -115.5 (-114.5) |
+| vtune, through the bench's 1 kohm | 4.4 | -137.4 (-138.3) | -137.9 (-139.3) |
+
+The bank stays far below. Over both modes and the three corners its line
+reference reads -155.6 to -157.8 dBc/Hz, its lines -155.4 to -167.7, the
+sum of its off nodes -154.7 to -156.7 and that of its on nodes -144.2 to
+-159.5.
+
+One waveform was read behind the figures, the base point at tt. The
+differential swing is 1.654 Vpp from 3 to 6 ns, 1.650 Vpp from 10 to 20 ns
+and 1.648 Vpp from 20 to 30 ns. The frequency is 1.53905 GHz over 10 to
+20 ns and 1.53737 GHz over 20 to 30 ns, so the point still drifts by 0.11 %
+while the varactor channels settle (the mean of sd_n falls from 0.278 to
+0.256 V, that of sd_p from 0.268 to 0.265 V). Every point drifts alike, so
+Kw reads 99.1 MHz/V from the first half and 96.9 MHz/V from the second, and
+the 30 ns figure of 98.0 MHz/V lies between them.
+
+### 12.4 Cost
+
+A corner runs eight transient points of 30 ns in one ngspice session on
+KLU (four gain points, the base point and three injections), one deck of
+the two operating points, and one .noise deck for each mode (about 70
+one-frequency .noise and .ac runs each). It took 129, 135 and 143 CPU seconds
+at tt, ss_cold and ff_hot (111 to 123 s of them in the transient points). A
+coverage run at tt on the same machine in the same hour took 202 CPU seconds
+for 16 points, 12.6 s a reference point, so the bench costs about 10 to 11
+reference points a corner, and 31 in all at three corners, against 0.8
+CPU-minutes before.
+
+### 12.5 Failures and Fixes
+
+The failures below were met while the bench was built.
+
+| failure | cause | fix |
+|---|---|---|
+| The tank's .noise sweep wrote no data (no such vector inoise_spectrum). | A .noise sweep of several points leaves its spectrum in the first of two plots and makes the second, the integrated noise, current. | `setplot noise1` before the spectrum is written. |
+| Every .noise and .ac run took 0.3 s, and a corner needs about 140 of them. | Each run finds its own operating point, which needed gmin stepping from the kit's defaults. | Each mode's operating point is printed once and given as .nodeset lines: 0.08 s a run, with the same noise to 1e-10. |
+| The transient deck stopped on a singular matrix. | KLU warns of a singular matrix on the first Newton step of the operating point and then completes it by gmin stepping, and the bench's error filter matched the warning. | Only the error form of the message is fatal. |
+| A control-language print of a bank unit's node failed to parse (v(xdut.xcore.xbank.xunit5[31].sp)). | The control language reads the brackets of a bus instance as an index. | Every node is read through a noiseless B-source copy, whose expression accepts the names. |
+| Nine transient points cost about 11 reference points a corner. | The switch gates had an injection point of their own. | The gates are taken through the .ac gain (section 12.1). |

@@ -45,12 +45,12 @@ MODES = {"w": 1, "n": 0}
 MODE_NAMES = {"w": "wide", "n": "narrow"}
 
 # Bench injections for the sensitivity of nodes that no gain point moves.
-# Each is small against the node's level and gives a shift well above the
-# frequency fit's resolution.
+# Each moves its nodes by under 0.1 V and the frequency by far more than two
+# runs of the same deck differ.
 INJECTIONS = {
-    "off":  0.5,     # uA into every off node of the bank
+    "off":  0.1,     # uA into every off node of the bank, 92 kohm each to its line
     "on":   0.5,     # uA into every on node of the bank
-    "ct":   200.0,   # uA into the centre tap
+    "ct":   200.0,   # uA into the centre tap, 6 % of the tail
 }
 
 # The bank's switch gates sit at a rail, where the switch is deep off or fully

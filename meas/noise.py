@@ -214,9 +214,6 @@ class Node:
         self.full, self.label, self.role = full, label, role
         self.k = 0.0
 
-    def __repr__(self):
-        return f"Node({self.label}, {self.role}, {self.k:g})"
-
 
 def label_of(full, ports, core_path=CORE_PATH):
     for port, net in ports.items():
@@ -259,7 +256,7 @@ def fm_nodes(text, top_text, code=CODE, core_path=CORE_PATH):
             if node not in fixed and node not in listed:
                 listed.append(node)
 
-    # tank devices: MOS with a channel terminal on the tank or one MIM from it
+    # MOS devices with a channel terminal one MIM from the tank
     roles, varactors = {}, []
     for here, kind, nodes, params in devices:
         if kind != "mos":
@@ -273,12 +270,15 @@ def fm_nodes(text, top_text, code=CODE, core_path=CORE_PATH):
             varactors.append((here, spice_number(params["w"]), gate, drain))
             roles[drain] = "channel"
             roles[gate] = "narrow" if gate == ports["vtune"] else "wide"
-        else:
+        elif bank_bit(gate, ports) is not None:
             state = "on" if (code >> bank_bit(gate, ports)) & 1 else "off"
             for node in (drain, source):
                 if node in coupled:
                     roles[node] = state
             roles[gate] = "gate"
+        else:
+            # a bias device on a varactor channel: its gate acts through the channel
+            continue
         if bulk not in fixed | {drain, source}:
             raise MeasureError(f"{here}: bulk on {bulk}, which no rule gives a sensitivity")
     roles[ports["ct"]] = "ct"
@@ -295,10 +295,11 @@ def fm_nodes(text, top_text, code=CODE, core_path=CORE_PATH):
 
 
 def bank_bit(gate, ports):
+    """Bit of the bank code port that drives gate, or None."""
     for port, net in ports.items():
         if net == gate and re.fullmatch(r"b[0-9]", port):
             return int(port[1:])
-    raise MeasureError(f"switch gate {gate} is not a bank code port b0 to b9")
+    return None
 
 
 def assign_varactor_k(nodes, varactors, kw, kn):

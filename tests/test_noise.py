@@ -399,3 +399,25 @@ def test_bulk_on_a_node_of_no_rule_fails():
                                             "XMWIDE_P   sd_p ctrl_wide sd_p vbias sg13_lv_pmos")
     with pytest.raises(MeasureError, match="bulk"):
         noise.fm_nodes(text, read("noise_top.spice"))
+
+
+def test_bias_switch_on_a_channel_is_a_drive_device():
+    text = read("noise_core.spice").replace("XMREP vdd vpark vbias vss",
+                                            "XMBYPASS sd_p start vbias vss sg13_lv_nmos w=1u l=0.13u\nXMREP vdd vpark vbias vss")
+    nodes, _ = noise.fm_nodes(text, read("noise_top.spice"))
+    assert by_label(nodes)["xvar_start"].role == "drive"
+    assert by_label(nodes)["xvar_sd_p"].role == "channel"
+
+
+def test_switch_alone_on_a_bank_node_without_code_gate_fails():
+    text = read("noise_core.spice").replace("XMSWITCH sp gate sn vss", "XMSWITCH sp vss sn vss")
+    with pytest.raises(MeasureError, match="one MIM"):
+        noise.fm_nodes(text, read("noise_top.spice"))
+
+
+def test_transient_deck_probes_only_saved_roles():
+    nodes, varactors = small_core()
+    classes = noise.class_members(nodes)
+    text = noise.probe_lines(nodes, classes, probed=noise.VARACTOR_ROLES)
+    assert text.count("bprobe") == sum(1 for node in nodes if node.role in noise.VARACTOR_ROLES)
+    assert "iac" not in text.replace("* unit currents", "")

@@ -383,7 +383,7 @@ The sensitivity K of each kind of node comes from the sources below.
 | vtune (narrow segment's gate) | Kn, from narrow mode at Vtune 0.55 and 0.65 V |
 | ctrl_wide (wide segment's gate) | Kw - Kn, with Kw from wide mode at 0.55 and 0.65 V |
 | sd_p, sd_n (varactor channels) | -Kw/2 each, since every varactor moves the frequency with its gate and against its channel, shared by width within its segment |
-| off and on nodes of the bank | one K per node for each state, from 0.5 uA injected into every node of that state |
+| off and on nodes of the bank | one K per node for each state, from 0.1 uA injected into every off node (61 mV each at tt) or 0.5 uA into every on node |
 | ct | from 200 uA injected into ct |
 | drive nodes and the switch gates | K_eff = sum of K_i v_i / v_node for a current into the node at 1 MHz (.ac), as its magnitude with the sign of its real part |
 
@@ -435,13 +435,13 @@ the base point, narrow mode the mean of its two gain points.
 
 The figures below are from `signoff sim signoff/nowtune.toml phase_noise
 --corner CORNER -j 1` on the extracted core, with the buffer and prescaler
-as schematics (bench of 434a193 on the circuits of 1d418ff, runs of
-2026-12-23). Every node's term is in `doc/records/phase_noise_before.csv`.
+as schematics (bench of 4676e0d, and of 2b4ac11 at ff_hot, which reads the
+same 160 nodes, on the circuits of 1d418ff, runs of 2026-12-23). Every node's term is in `doc/records/phase_noise_before.csv`.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Kw and Kn (MHz/V) | -98.0 and -43.4 | -96.7 and -41.7 | -102.9 and -45.0 |
-| K of one off node, one on node and ct (MHz/V) | 0.027, 0.089, 266 | 0.024, 0.228, 213 | 0.030, 0.045, 280 |
+| K of one off node, one on node and ct (MHz/V) | 0.029, 0.089, 266 | 0.026, 0.228, 213 | 0.032, 0.045, 280 |
 | tank term (dBc/Hz) | -129.4 | -130.8 | -127.6 |
 | FM total, wide and narrow (dBc/Hz) | -102.9 and -111.7 | -102.0 and -111.5 | -102.9 and -111.4 |
 | estimate, wide and narrow (dBc/Hz) | -102.9 and -111.7 | -102.0 and -111.4 | -102.9 and -111.3 |
@@ -467,9 +467,10 @@ parentheses, in dBc/Hz).
 | vtune, through the bench's 1 kohm | 4.4 | -137.4 (-138.3) | -137.9 (-139.3) |
 
 The bank stays far below. Over both modes and the three corners its line
-reference reads -155.6 to -157.8 dBc/Hz, its lines -155.4 to -167.7, the
-sum of its off nodes -154.7 to -156.7 and that of its on nodes -144.2 to
--159.5.
+reference reads -155.2 to -157.3 dBc/Hz, its lines -155.1 to -167.7, the
+sum of its off nodes -154.3 to -156.1 and that of its on nodes -144.2 to
+-159.5. A first run with 0.5 uA into each off node lifted every node by
+0.3 V and read K of an off node 6 % lower at tt.
 
 One waveform was read behind the figures, the base point at tt. The
 differential swing is 1.654 Vpp from 3 to 6 ns, 1.650 Vpp from 10 to 20 ns
@@ -484,13 +485,13 @@ the 30 ns figure of 98.0 MHz/V lies between them.
 
 A corner runs eight transient points of 30 ns in one ngspice session on
 KLU (four gain points, the base point and three injections), one deck of
-the two operating points, and one .noise deck for each mode (about 70
-one-frequency .noise and .ac runs each). It took 129, 135 and 143 CPU seconds
-at tt, ss_cold and ff_hot (111 to 123 s of them in the transient points). A
-coverage run at tt on the same machine in the same hour took 202 CPU seconds
-for 16 points, 12.6 s a reference point, so the bench costs about 10 to 11
-reference points a corner, and 31 in all at three corners, against 0.8
-CPU-minutes before.
+the two operating points, and one .noise deck for each mode (67
+one-frequency .noise and .ac runs each). It took 113, 122 and 107 CPU seconds
+at tt, ss_cold and ff_hot (90 to 106 s of them in the transient points) on
+a shared machine. A coverage run at tt on the same machine in the same hour
+took 202 CPU seconds for 16 points, 12.6 s a reference point, so the bench
+costs about 8.5 to 9.7 reference points a corner, and about 27 at the three
+corners, against 0.8 CPU-minutes (about 4 points) before.
 
 ### 12.5 Failures and Fixes
 
@@ -502,4 +503,4 @@ The failures below were met while the bench was built.
 | Every .noise and .ac run took 0.3 s, and a corner needs about 140 of them. | Each run finds its own operating point, which needed gmin stepping from the kit's defaults. | Each mode's operating point is printed once and given as .nodeset lines: 0.08 s a run, with the same noise to 1e-10. |
 | The transient deck stopped on a singular matrix. | KLU warns of a singular matrix on the first Newton step of the operating point and then completes it by gmin stepping, and the bench's error filter matched the warning. | Only the error form of the message is fatal. |
 | A control-language print of a bank unit's node failed to parse (v(xdut.xcore.xbank.xunit5[31].sp)). | The control language reads the brackets of a bus instance as an index. | Every node is read through a noiseless B-source copy, whose expression accepts the names. |
-| Nine transient points cost about 11 reference points a corner. | The switch gates had an injection point of their own. | The gates are taken through the .ac gain (section 12.1). |
+| Nine transient points cost about 10 to 11 reference points a corner. | The switch gates had an injection point of their own. | The gates are taken through the .ac gain (section 12.1). |

@@ -402,7 +402,7 @@ The switch gates sit at a rail, where the switch is deep off or fully on and
 its gate moves the tank's loss rather than its capacitance. A first cut of
 the bench injected 100 uA into every gate and read -0.72 MHz/V at tt and
 -1.41 MHz/V at ss_cold (-166 and -161 dBc/Hz against the 1 kohm drive).
-Through the .ac gain they read -190 to -209 dBc/Hz. Both are more than 50 dB
+Through the .ac gain they read -189.5 to -209.9 dBc/Hz. Both are more than 50 dB
 below the FM total, so the gates are taken through the .ac gain, which saves
 a transient point.
 

@@ -446,6 +446,10 @@ same 160 nodes, on the circuits of 1d418ff, runs of 2026-12-23). Every node's te
 | FM total, wide and narrow (dBc/Hz) | -102.9 and -111.7 | -102.0 and -111.5 | -102.9 and -111.4 |
 | estimate, wide and narrow (dBc/Hz) | -102.9 and -111.7 | -102.0 and -111.4 | -102.9 and -111.3 |
 
+The schematic with its estimated wire loads (`--schematic`, tt, bench of
+2b4ac11) reads Kw -109.6 and Kn -48.6 MHz/V and estimates of -101.9 dBc/Hz
+in wide mode and -110.6 dBc/Hz in narrow mode.
+
 The stretch row of -110 dBc/Hz is missed in wide mode at every corner by
 7 to 8 dB, as the review of the drawn macro found from the bias chain alone
 (nowtune Design Review of the Plan, section 5). The bench's earlier figure

@@ -146,7 +146,9 @@ BANK_DECK = Deck("""\
 .include "@root/benches/common/code.spice"
 """ + DRIVE + """\
 ven0 en0 0 {vdd}
-xbank tp tn b5 b4 b3 b2 b1 b0 en0 vdd 0 nowtune_bank
+* the line reference's bias, a 25 uA sink of the pair's bias block
+iref iref 0 25u
+xbank tp tn b5 b4 b3 b2 b1 b0 en0 iref vdd 0 nowtune_bank
 .option num_threads=1 method=trap reltol=1e-4
 
 .control

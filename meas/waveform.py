@@ -49,8 +49,6 @@ def read_wrdata(path):
     if np.any(step < 0):
         raise MeasureError(f"{path}: time goes backwards")
     data = data[np.append(step > 0, True)]
-    if len(data) < 2:
-        raise MeasureError(f"{path}: time does not increase")
     return {name: data[:, index] for index, name in enumerate(header)}
 
 

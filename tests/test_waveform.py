@@ -131,11 +131,12 @@ def test_time_going_backwards_fails(tmp_path):
         waveform.read_wrdata(path)
 
 
-def test_a_single_time_fails(tmp_path):
+def test_one_frequency_written_twice_is_one_point(tmp_path):
+    # a one-point .noise writes a single row; a repeat of it is the same point
     path = tmp_path / "point.wrdata"
-    path.write_text("time v(fdiv)\n1e-12 0.3\n1e-12 0.9\n")
-    with pytest.raises(MeasureError):
-        waveform.read_wrdata(path)
+    path.write_text("frequency onoise_spectrum\n1e6 4.2e-9\n1e6 4.3e-9\n")
+    columns = waveform.read_wrdata(path)
+    assert columns["onoise_spectrum"] == pytest.approx([4.3e-9])
 
 
 @pytest.mark.parametrize("name", ["garbled.wrdata", "short_row.wrdata", "empty.wrdata", "missing.wrdata"])

@@ -340,3 +340,123 @@ below. Each change is covered by the rows and tests named.
        notes, section 8).
      - ``model_match`` at codes 0, 32 and 63, which are never fitted,
        ``model_handover``, and the planted bank fault
+
+6 Review of the Drawn Macro
+===========================
+
+The drawn and signed-off macro was read as a whole (netlists, layout script,
+benches and the waveforms of one whole CI run), with short runs of single
+leaves. Each finding is listed below with its state after the work that
+followed and the row, bench or record that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DM1
+     - The phase-noise figure left out every node that moves the frequency
+       at low offsets. vbias alone carries about 106 nV/rtHz at 1 MHz and
+       sets the estimate near -102 dBc/Hz in wide mode.
+     - figure untrue
+     - The bench now lists its nodes from the simulated netlist and adds
+       each node's FM through one .noise of their weighted sum; it reads
+       -102.0 to -102.9 dBc/Hz (wide) at the three corners. The quiet bias
+       was drawn on the schematic only and missed the hand-over row, so it
+       is not in the macro.
+     - ``phase_noise`` (stretch, missed); ``fm_total``, ``tail_noise`` and
+       ``vpark_drive`` in ``signoff/pending``; design notes, sections 10,
+       12 and 13
+   * - DM2
+     - The code step was benched 20 ns after the operating point, while the
+       line reference was still sagging, so the 28-cycle wait was unproven.
+     - band select on silicon
+     - The line reference is a PMOS follower with a 150 uA source. The step
+       is benched after the 2.56 us start wait against a held code, and
+       CI's shortened sequence agrees with it within 0.02 counts; the wait
+       is now 8 cycles.
+     - ``code_step``; ``make codestep-sequence`` and its records
+   * - DM3
+     - The model's five parameters are fitted to five macro points.
+     - model rows rest on a fit
+     - Not changed yet; the model's block runs are the next piece of work.
+     - ``model_match``, ``model_handover``
+   * - DM4
+     - The device-voltage check dropped the bulk terminal, while the
+       varactor's source and drain forward-bias by 0.30 V at ss_cold.
+     - reliability
+     - The check now reads the forward bias of every source and drain
+       against its bulk (``forward_max_v``): 0.30 V on the varactor and
+       0.18 V on the mode switch's PMOS at vtune 1.2 V, ss_cold. The bias
+       that would cure it is not in the macro.
+     - ``kvco`` bench's ``forward_max_v``; ``junction_forward`` in
+       ``signoff/pending``
+   * - DM5
+     - The pre-layout estimate missed the pair's finger wiring (800 fF per
+       side against 135 fF).
+     - technique shown in part
+     - Not changed yet.
+     - ``extract_match``, ``make backcalc``
+   * - DM6
+     - 30 ns frequency points read high at every corner (0.174 % at tt,
+       code 25, 0.6 V), largest where the varactor is steepest.
+     - figures biased
+     - The line reference no longer sags; the varactor's channel bias still
+       settles within the point. ``make length`` now runs codes 0, 25 and
+       63 at 0.3, 0.6 and 0.9 V in both modes; it read +0.1705 % at tt,
+       code 25, 0.6 V before the follower and was not run after it.
+     - ``point_length`` in ``signoff/pending``
+
+7 Review of the Corrected Plan (Second Release)
+===============================================
+
+The corrections for the findings above were reviewed by reading and short
+leaf runs. Each finding is listed below with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - RR1
+     - A filter after the vbias follower carries the varactor's gate
+       current (93 nA per side at ff_hot, vtune 1.2 V); the channel feeds
+       and the follower set a floor of -125.2 dBc/Hz at tt.
+     - blocks the noise fix as planned
+     - The schematic redesign filters ahead of its drivers, on their gates.
+       Not in the macro (design notes, section 10).
+     - ``phase_noise`` prints the sd_p and sd_n terms (-107.2 dBc/Hz each
+       at ss_cold)
+   * - RR2
+     - Filtering the tail gate, ct or vtune stops the oscillator or the
+       loop.
+     - breaks startup
+     - No filter on them in the macro. A tail filter with a timed bypass
+       was tried on the leaf three ways; none starts cleanly yet.
+     - ``startup``; design notes, section 13
+   * - RR3
+     - Block runs of the model would count the pair twice.
+     - breaks model_match
+     - Not yet built; the model still fits macro points.
+     - ``model_match``
+   * - RR4
+     - Eight nodes near -130 dBc/Hz each sum to -121; the hand-made list
+       missed sd_p, sd_n and ctrl_wide.
+     - budget does not add up
+     - The node list comes from the netlist and the total from one weighted
+       .noise, which carries the correlations.
+     - ``phase_noise`` (``fm_total_dbc`` of each mode)
+   * - RR5
+     - The run budget had no unit that carries between machines.
+     - budget
+     - ``make runtime`` and ``.ci/run`` print every bench and the whole run
+       in reference points (one point of the coverage bench's tt runs).
+     - README time table

@@ -101,10 +101,19 @@ gates drawn from their own bias line instead of b4, so bit 4 never turns on)
 by `model_match` (39.9 % at ss_cold), and the logic fault (the nearer-code
 decision comparing the wrong count) by `logic_failures` (16).
 
-The phase-noise figure is an estimate. The noise current across the tank is
-taken by .noise at the DC operating point and turned into phase noise with the
-settled swing, so it leaves out flicker up-conversion, the tail's noise folded
-from twice the carrier and the cyclostationary gain of the pair.
+The phase-noise figure is an estimate from .noise at the DC operating point,
+because ngspice has no periodic noise analysis. It is the tank's own term
+plus the FM of every node on a device of the core that moves the frequency,
+listed from the simulated netlist, each node's sensitivity measured on the
+macro, and the FM total taken from one .noise of their weighted sum (design
+notes, section 12). ibias reaches the macro through a kit PMOS mirror in
+that bench, so it carries a real mirror's noise. The estimate leaves out
+flicker up-conversion, the tail's noise folded from twice the carrier, the
+pair's cyclostationary gain and the varactor's large-signal averaging of the
+noise. The varactor's bias (vbias, vpark, ivar) sets it near -102 dBc/Hz in
+wide mode, so the stretch row is missed; the figure before this bench, the
+tank's term alone (-127.7 to -130.8 dBc/Hz), left those nodes out. The
+before record is `doc/records/phase_noise_before.csv`.
 
 The supply pushing that `make check` printed from the same run (coverage
 runs at 1.14 and 1.26 V) is listed below, least and largest over tt, ss_cold
@@ -170,11 +179,11 @@ The band-select logic (`rtl/nowtune_bandsel.sv`) has the ports below.
 | out_of_range | output | the search ended on code 0 or 63 with the target beyond it |
 
 A search starts with a wait of 128 clk_ref cycles (2.56 us) for start-up and
-the loop filter, during which hold_vtune is high, and waits 28 cycles after
-each code step for the bank's off lines, which the codestep bench sets
-(design notes, section 4). A search for 1.575 GHz on a steady fdiv takes
-1227 clk_ref cycles (24.5 us, seven windows; `benches/search_time.sv` in
-Icarus, the datasheet's band-select timing).
+the loop filter, during which hold_vtune is high, and waits 8 cycles after
+each code step for the bank's off lines, which the code-step records set
+(design notes, section 11). A search for 1.575 GHz on a steady fdiv takes
+1107 clk_ref cycles (22.1 us, seven windows; `benches/search_time.sv` in
+Icarus).
 
 ## 4 Use
 
@@ -193,7 +202,8 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make kvco MODE=narrow` | frequency against Vtune (0 to 1.2 V in 0.1 V steps) at codes 0, 32 and 63, in `doc/records` |
 | `make backcalc` | fits 1/f^2 against code at tt and compares the layout's part of the fixed capacitance with Magic's, in `doc/records/backcalc_tt.csv` |
 | `make vpark-settle CORNER=tt` | a loop filter of 10, 47 and 100 pF switched onto vpark from either rail: time to within 2 mV, in `doc/records/vpark_settle_tt.csv` |
-| `make length CORNER=tt` | a 30 ns frequency point against a 200 ns one at the two band ends |
+| `make length CORNER=tt` | a 30 ns frequency point against a settled one at codes 0, 25 and 63, Vtune 0.3, 0.6 and 0.9 V, both modes, recorded in `doc/records/point_length_CORNER.csv` (`JOBS=2` cores) |
+| `make codestep-sequence` | the code step after the 2.56 us start wait at ss_cold against a held code, and CI's shortened sequence, in `doc/records` |
 | `make crossings` | each block's shortest bench where the ranges cross (fast and hot at low supply, passives against transistors) |
 | `make pushing` | supply pushing from the coverage runs of the last sign-off |
 | `make model CORNER=tt` | fits the model to this corner's block runs and macro points at codes 16 and 48, writes `rtl/params/nowtune_tt.params` and `doc/records/model_tt.csv` and `.png` (model against the extracted core at codes 0, 32 and 63) |
@@ -203,7 +213,7 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make flow` | the kit's OpenROAD flow on `nowtune_bandsel` (`$FLOW_HOME`, platform ihp-sg13g2, corners slow and fast, 5 % derate); prints route violations, slacks and clock-domain crossings outside the synchronisers |
 | `make datasheet RUN=... RUN_LABEL=...` | regenerates `doc/results.rst`, the datasheet's tables, from a sign-off run folder |
 | `make plots RUN=...` | redraws the datasheet's waveform and tuning plots in `doc/records` |
-| `make runtime` | CPU-minutes and span of each bench of the last sign-off run |
+| `make runtime` | CPU-minutes, reference points and span of each bench of the last sign-off run (`WHOLE=` adds the whole run's CPU-minutes) |
 | `xschem/compare.sh [REVISION]` | netlists every schematic and its copy at a git revision and compares them with netgen |
 
 The tools come with the machine: ngspice, xschem, Icarus Verilog, Magic,

@@ -74,7 +74,7 @@ The failures below were met in this order.
 | A replica diode tied to vpark let vpark climb from 0.613 to 0.697 V once the tank ran. | The tank's common-mode step at start-up pushed charge through the bias resistors and turned the diode replica off. | The replica is a follower with its drain on vdd and an 80 uA sink. |
 | Frequency points read the tuning curve too high in vtune, by 9 MHz at one ss_cold point after 30 ns against 280 ns. | With 10 kohm bias resistors and 4 pF coupling capacitors, the varactor's source and drain took about 100 ns to return after the start-up step of ct. | 2 pF coupling and 2.5 kohm rppd, which settle in about 15 ns, for about 9 % more tank loss. |
 | en = 00 drew 18.9 uA at ff_hot (schematic, supply bench). | The varactor's two dividers stayed on, and the buffer's and prescaler's PMOS mirrors leaked with their gates floating once their sinks were off. | The varactor bias comes from a mirror that en0 turns off, the bank's line reference has an enable switch, and a 1 um PMOS pulls each mirror gate to vdd at en0 = 0. 0.099 uA at tt on the schematic. |
-| After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waits 28 reference cycles after each code step (codestep bench, section 4). |
+| After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waited 28 reference cycles after each code step (codestep bench, section 4; 8 since the follower, section 11). |
 | The count bench's known-window tests failed after the code-step figure was added. | The code-step script named its 40 ns frequency window WINDOW_NS, which replaced the count's 320 ns window of the same name in the same module. | The code-step window is STEP_WINDOW_NS. |
 | The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
 | The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Every transient deck runs on ngspice's KLU solver, which gave the same waveform (the same frequency to 1e-11 on a 30 ns point at tt) in 12.1 s against 18.5 s. The hand-over and device-voltage points are taken from the kvco bench's own points (31 points a run against 48 in three benches). The phase-noise deck stays on the default solver because ngspice has no .noise with KLU. With these and the start-up and prescaler lengths of the next row, the `.ci/run` of 2026-12-23 on a clean clone of bd62358 took 148.2 CPU-minutes and 28.1 min wall on 8 cores, model, logic, flow and four planted faults included, and those of a526e16 and de9e2a2, whose model bench runs five macro points, 147.1 and 142.6 CPU-minutes. |
@@ -377,6 +377,94 @@ the moment the switch closes, the filter shares its charge with the MIM on
 vpark and pulls vpark itself to the filter's level (0.115 V for 10 pF from
 0 V at tt, read from that run's waveform); both then settle together.
 
+## 10 Varactor Bias and vpark Driver
+
+The varactor's channel bias vbias is an NMOS follower from vpark, which is a
+20 uA mirror into 31 kohm of rppd with a 2.4 pF MIM. Nothing filters it below
+about 2 MHz, so it carries 110 nV/rtHz at 1 MHz at tt (127 at ss_cold) and
+sets the phase noise near -102 dBc/Hz in wide mode (section 12). vpark's
+31 kohm also settles only about 10 pF of loop filter in the 2.56 us start
+wait (section 9).
+
+One redesign was drawn on the schematic and run, and it is not in the macro.
+It made the reference a 60 uA mirror into about 10 kohm, fed two identical
+push-pull followers (vpark and the park line, each a 120u/1u NMOS and a
+120u/1u PMOS with its well at its source, about 50 uA) from two gate nodes
+filtered by 3.5 Mohm of rhigh and a 64 x 64 um MIM each, bypassed for 1.0 to
+1.5 us after en0 by transmission gates timed by a 0.9 uA ramp on a
+40 x 40 um MIM, and took vbias from the park line through a follower into
+1.6 kohm. The mode switches grew to 32u and 64u (about 1 kohm at ss_cold).
+The figures below are from that schematic with estimated wire loads.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| FM terms of the varactor's nodes, wide / narrow (dBc/Hz, leaf deck, fixed gains) | -127.5 / -126.4 | -127.9 / -127.1 | -126.5 / -125.3 |
+| 470 pF from 0 V / 1.2 V, error at 2.56 us (mV) | | 0.054 / 0.042 | |
+| vpark against the park line at 2.56 us (mV) | | 0.007 | |
+| handover_reach (MHz) | 1.08 | -0.25 | 0.27 |
+| off current (uA) | 0.40 | | 8.43 |
+
+The redesign missed handover_reach at ss_cold. The park level minus vbias
+moved by 4 mV at ss_cold against the drawn design, because a resistor sink
+under the follower tracks corner less than the constant current it
+replaced, and the frequency jump at the mode change grew from -0.11 to
+-0.33 MHz at code 63. It was not drawn (about 400 um of transistor row, two
+64 um MIMs and 2200 um of rhigh), so it could not run on the extracted core,
+and its noise figures predate its last changes (driver headers, the park
+line's MIM and pull-down). The macro keeps the drawn bias, and
+`vpark_drive`, `fm_total` and `junction_forward` stay open in the pending
+list. The next attempt needs a follower sink of constant current and the
+trough condition (varactor source and drain above -0.1 V) in the same
+sizing.
+
+## 11 Line Reference and Code Step
+
+The bank's off lines come from the line reference ref through each bit's
+PMOS driver. Once the tank swings, the off nodes' junctions rectify and
+load ref by 8 to 12 uA at code 16, ss_cold, and the former 7 to 10 kohm
+divider sagged from 0.73 to 0.65 V over about 700 ns. ref is now the source
+of a PMOS follower (96u/0.13u, its well at its source) with a 150 uA top
+source (24u/0.5u, 1:6 from a 4u/0.5u diode on a new 25 uA sink of the pair's
+bias block), its gate on a rhigh divider at about 0.27 V with a 10 x 10 um
+MIM. In leaf runs with 12 uA of load it moved ref by 4.1 mV at tt, 3.4 mV at
+ss_cold and 4.9 mV at ff_hot; the level spreads from 0.56 V (ff_hot) to
+0.77 V (ss_cold). The follower adds about 0.17 mA of supply. Its gate filter
+does not act at 1 MHz, so ref keeps about 10 nV/rtHz, which the
+phase-noise bench counts (the lines' terms are under -150 dBc/Hz).
+
+Before the change, a 1 us run of the extracted macro from the operating
+point and the start charge (code 16, Vtune 0.6 V, `benches/sweeps/node_settle.sp`)
+showed the nodes below still moving after 10 ns. The same runs after the
+change were not made.
+
+| node | tt | ss_cold |
+|---|---|---|
+| ref | 0.725 V at 10 ns to 0.685 V | 0.725 V to 0.650 V over about 600 ns |
+| vbias | 0.263 to 0.251 V, about 30 ns | 0.195 to 0.177 V |
+| ctrl_wide | 0.574 to 0.600 V within about 100 ns | the same |
+| ct | +3 mV | +10 mV within about 100 ns |
+| vpark | within 1 mV | within 1 mV |
+| frequency, 10 to 40 ns against settled | +0.13 % | +0.27 % |
+
+The code step is benched in the sequence of a search (`make
+codestep-sequence`, records `codestep_sequence_ss_cold.csv` and
+`codestep_short_ss_cold.csv`): enable, the 2.56 us start wait at code 32,
+the step to 16, then a window, against code 16 held from enable for the same
+time. CI's `codestep` deck steps 40 ns after the operating point instead.
+The two read as below at ss_cold on the extracted core.
+
+| wait after the step (cycles) | full sequence (counts) | CI's sequence (counts) |
+|---|---|---|
+| 4 | 0.117 | 0.144 |
+| 6 | 0.006 | 0.008 |
+| 8 | 0.013 | 0.014 |
+| 12 to 28 | 0.001 to 0.009 | 0.016 to 0.020 |
+
+They agree within 0.02 counts from 6 cycles on, so the logic's wait after a
+code step is now 8 reference cycles (SETTLE_CODE), against 28 before, and a
+search for 1.575 GHz takes 1107 reference cycles (22.1 us). No waveform
+behind the sequence figures was read.
+
 ## 12 Phase-Noise Estimate
 
 The phase_noise bench (`meas/noise.py`, a command bench over the core,
@@ -536,3 +624,33 @@ The failures below were met while the bench was built.
 | The transient deck stopped on a singular matrix. | KLU warns of a singular matrix on the first Newton step of the operating point and then completes it by gmin stepping, and the bench's error filter matched the warning. | Only the error form of the message is fatal. |
 | A control-language print of a bank unit's node failed to parse (v(xdut.xcore.xbank.xunit5[31].sp)). | The control language reads the brackets of a bus instance as an index. | Every node is read through a noiseless B-source copy, whose expression accepts the names. |
 | Nine transient points cost about 10 to 11 reference points a corner. | The switch gates had an injection point of their own. | The gates are taken through the .ac gain (section 12.1). |
+
+## 13 Noise of the Tail
+
+The phase-noise bench puts ct at -115.5, -114.5 and -114.3 dBc/Hz at tt,
+ss_cold and ff_hot (K of ct 266, 213 and 280 MHz/V), so the tail is the
+largest term after the varactor's bias. A leaf deck of the pair's bias
+block (the tails into ct held at 0.55 V through 1 ohm, ibias from a kit PMOS
+mirror, build-only runs of 2026-12-23) gives the tail's current noise at
+1 MHz below, with the sense resistor's own noise taken out.
+
+| tail gate | tt (pA/rtHz) | ss_cold | ff_hot |
+|---|---|---|---|
+| on the mirror, as drawn | 562 | 1152 | 539 |
+| 3 Mohm of rhigh and a 48 x 48 um MIM on the gate (64 x 64 um at ff_hot) | 79 | 67 | 67 |
+
+The 72:1 mirror multiplies the diode's noise current, and the filter cuts
+it 17 to 25 dB, which would put ct at about -132 dBc/Hz or below. A tail of 1 um length
+and twice the width read the same, so the tail's own flicker is not the
+limit. Three ways of starting such a filter were tried on the leaf, none
+is in the macro.
+
+| attempt | start (tail to 90 %, ss_cold) | fault |
+|---|---|---|
+| filter after the enable gate, bypassed for 0.6 to 0.7 us by a ramp timer | 236 ns | 50 uA of ibias charges 7 pF of filter from 0 V at every enable |
+| filter charged from the diode at all times, joined to the tail by an enable gate | 43 ns | the gate's channel noise reaches the tail gate unfiltered (163 pA/rtHz at ss_cold) |
+| filter on the tail gate at all times, tails switched by source footers | at once | each tail's channel charge (about 75 fC) dips the gate by 19 mV, and 3.6 to 11 % of the current returns only with the 12 us filter |
+
+The third needs the ramp-timed bypass of the first to refill the dip from
+the diode, with a timer that restarts when en1 rises while the macro runs.
+That is the next attempt, listed as `tail_noise` in the pending list.

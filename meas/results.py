@@ -443,15 +443,18 @@ def prescaler_rows(run, corners):
 
 
 def phase_noise_rows(run, corners):
+    """A row a corner and mode from the phase_noise command bench's log."""
     rows = []
     for corner in corner_folders(run, "phase_noise", corners):
-        figures = read_figures(os.path.join(run, "phase_noise", corner, "post.log"))
-        try:
-            rows.append([corner, number(figures["f_osc_ghz"], 5), number(figures["swing_pk_v"], 3),
-                         number(figures["noise_density_pa_rthz"], 3),
-                         number(figures["pn_1mhz_dbc"], 4)])
-        except KeyError as error:
-            raise MeasureError(f"phase_noise at {corner}: no {error}") from None
+        figures = read_figures(os.path.join(run, "phase_noise", corner, "command.log"))
+        for mode, prefix in (("wide", "w_"), ("narrow", "n_")):
+            try:
+                rows.append([corner, mode, number(figures[prefix + "f_osc_ghz"], 5),
+                             number(figures[prefix + "tank_dbc"], 4),
+                             number(figures[prefix + "fm_total_dbc"], 4),
+                             number(figures[prefix + "estimate_dbc"], 4)])
+            except KeyError as error:
+                raise MeasureError(f"phase_noise at {corner}: no {error}") from None
     return rows
 
 
@@ -578,8 +581,8 @@ def build(run, core_run, search_path=None, label=None, root="."):
                  "first latch tail margin (mV)"],
             prescaler_rows(run, corners))),
         block("phase_noise", list_table(
-            "", ["corner", "frequency (GHz)", "swing (V peak, differential)",
-                 "noise across the tank (pA/rtHz)", "estimate at 1 MHz (dBc/Hz)"],
+            "", ["corner", "mode", "frequency (GHz)", "tank term (dBc/Hz)",
+                 "FM total (dBc/Hz)", "estimate at 1 MHz (dBc/Hz)"],
             phase_noise_rows(run, corners))),
         block("pushing", list_table(
             "", ["point", "least (MHz/V)", "largest (MHz/V)", "corner and temperature pairs"],

@@ -257,12 +257,16 @@ max = 22500
 unit = "um2"
 """
 
+# a command bench prints its figures into command.log
+LOG_NAMES = {"phase_noise": "command.log"}
+
 POST_LOGS = {
     "kvco": "kvco_wide_mhz_per_v = -97.2\nkvco_narrow_mhz_per_v = -43.1\nkvco_ratio = 0.444\npark_v = 0.6047\n",
     "prescaler": "swing_mvpp = 844\ndiv_ratio = 4\nfdiv_high_v = 1.22\nfdiv_low_v = -0.017\n"
                  "tail_margin_mv = 132.8\n",
-    "phase_noise": "f_osc_ghz = 1.538\nswing_pk_v = 0.829\nnoise_density_pa_rthz = 18.8\n"
-                   "pn_1mhz_dbc = -129.4\n",
+    "phase_noise": "w_f_osc_ghz = 1.538\nw_tank_dbc = -129.4\nw_fm_total_dbc = -102.9\n"
+                   "w_estimate_dbc = -102.9\nn_f_osc_ghz = 1.539\nn_tank_dbc = -129.4\n"
+                   "n_fm_total_dbc = -111.7\nn_estimate_dbc = -111.7\npn_1mhz_dbc = -102.9\n",
     "supply": "idd_ma = 6.08\nidd_low_ma = 4.83\nidd_off_ua = 0.098\n",
 }
 
@@ -293,7 +297,7 @@ def small_project(root):
         bench_run(run, bench)
     for bench, text in POST_LOGS.items():
         bench_run(run, bench)
-        (run / bench / "tt" / "post.log").write_text(text)
+        (run / bench / "tt" / LOG_NAMES.get(bench, "post.log")).write_text(text)
     for vdd, value in (("1.14", "1.600"), ("1.26", "1.594")):
         folder = run / "coverage" / f"tt_temp_27_vdd_{vdd}"
         folder.mkdir()
@@ -320,12 +324,13 @@ def test_document_from_a_small_run(tmp_path):
     assert text.count("not built yet") == 2
     assert "not met, pending" in text
     assert "code 32, vtune 0.60 V, narrow\n     - -50.0\n     - -50.0" in text
+    assert "   * - tt\n     - narrow\n     - 1.539\n     - -129.4\n     - -111.7\n     - -111.7" in text
 
 
 @pytest.mark.parametrize("missing", ["supply", "kvco", "phase_noise"])
 def test_document_missing_bench_fails(tmp_path, missing):
     run, core = small_project(tmp_path)
-    os.remove(os.path.join(run, missing, "tt", "post.log"))
+    os.remove(os.path.join(run, missing, "tt", LOG_NAMES.get(missing, "post.log")))
     with pytest.raises(MeasureError):
         results.build(run, core, label="test run", root=str(tmp_path))
 

@@ -212,7 +212,7 @@ SEQUENCE := $(BUILD)/codestep_sequence
 .PHONY: codestep-sequence
 codestep-sequence: all
 	signoff sim sweeps/sweeps.toml codestep_sequence --corner ss_cold --at run=1,0 -j 2 --out $(SEQUENCE)/full
-	signoff sim signoff/nowtune.toml codestep --corner ss_cold --at settle_code=8 --out $(SEQUENCE)/short
+	signoff sim signoff/nowtune.toml codestep --corner ss_cold --at settle_code=28 --out $(SEQUENCE)/short
 	@mkdir -p $(SEQUENCE)/joined $(RECORDS)
 	cp $(SEQUENCE)/full/spec/codestep_sequence/ss_cold_run_1*/step.wrdata \
 	  $(SEQUENCE)/full/spec/codestep_sequence/ss_cold_run_0*/held.wrdata $(SEQUENCE)/joined/

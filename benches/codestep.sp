@@ -9,7 +9,7 @@
 
 * The search's wait after a code step, in 20 ns reference cycles; it must
 * equal SETTLE_CODE of the band-select logic.
-.param settle_code   = 8
+.param settle_code   = 28
 .param ref_period_ns = 20
 .param window_ns     = 40
 

@@ -15,7 +15,7 @@ module logic_corner #(
     localparam int  WINDOW_SHORT = 16;
     localparam int  WAIT_START   = 128;
     localparam int  WAIT_SHORT   = 8;
-    localparam int  WAIT_CODE    = 8;
+    localparam int  WAIT_CODE    = 28;
     localparam int  STOP_SLACK   = 16;    // cycles allowed for the stop and the decision
     localparam int  DONE_LIMIT   = 4000;  // a whole search takes about 1,260 cycles
     localparam int  CODE_MID     = 32;

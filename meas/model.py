@@ -17,14 +17,14 @@ compared with the model, never fitted.
 import math
 import os
 import re
-import resource
 import string
 import subprocess
 import sys
 
 import numpy as np
 
-from meas import figures, waveform
+from meas import figures, spice, waveform
+from meas.spice import child_seconds
 from meas.waveform import MeasureError, emit
 
 # ============================================================================
@@ -229,26 +229,8 @@ SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupt
                          r"singular matrix|cannot open", re.IGNORECASE | re.MULTILINE)
 
 
-def child_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def run_ngspice(folder, name, text):
-    """Write and run one deck in folder; any ngspice error stops the bench."""
-    before = child_seconds()
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        found = SPICE_ERROR.search(handle.read())
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on {name}.sp ({reason}); see {log}")
-    print(f"{name}.sp ran in {child_seconds() - before:.1f} CPU seconds", flush=True)
+    return spice.run_ngspice(folder, name, text, SPICE_ERROR)
 
 
 def run_model(folder, params, arguments, label):

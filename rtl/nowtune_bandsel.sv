@@ -8,7 +8,7 @@ module nowtune_bandsel #(
     parameter int WINDOW_SHORT = 16,   // reference cycles with short_win
     parameter int SETTLE_LONG  = 128,  // start-up and Vtune settling before the first window
     parameter int SETTLE_SHORT = 8,
-    parameter int SETTLE_CODE  = 8,    // bank off lines after a code step (codestep bench)
+    parameter int SETTLE_CODE  = 28,   // bank off lines after a code step (codestep bench)
     parameter int STOP_WAIT    = 8     // a stop handshake not back by then means fdiv stopped
 ) (
     input  logic        clk_ref,

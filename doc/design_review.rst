@@ -377,8 +377,8 @@ followed and the row, bench or record that covers it.
      - band select on silicon
      - The line reference is a PMOS follower with a 150 uA source. The step
        is benched after the 2.56 us start wait against a held code, and
-       CI's shortened sequence agrees with it within 0.02 counts; the wait
-       is now 8 cycles.
+       CI's shortened sequence agrees with it within 0.02 counts from a
+       6-cycle wait on; the logic keeps its 28 cycles.
      - ``code_step``; ``make codestep-sequence`` and its records
    * - DM3
      - The model's five parameters are fitted to five macro points.

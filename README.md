@@ -56,17 +56,17 @@ temperatures, supplies and mismatch samples that the row names.
 |---|---|---|---|
 | coverage_low | met | extracted core | 1.4244 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.324 to 1.4244 |
 | coverage_high | met | extracted core | 1.7519 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.7519 to 1.8379 |
-| overlap | met | extracted core | 88.35 % (at least 30) at ss_cold sample 2; 12 values from 88.35 to 89.40 |
+| overlap | met | extracted core | 88.19 % (at least 30) at ss_cold sample 2; 12 values from 88.19 to 89.24 |
 | kvco_ratio | met | extracted core | 0.444 (0.25 to 0.5) at tt; 0.433 to 0.444 |
-| prescaler_swing | met | extracted core | 775.4 mVpp (at least 300) at ff_hot, en = 01, code 63; 775.4 to 844.2 |
+| prescaler_swing | met | extracted core | 774.7 mVpp (at least 300) at ff_hot; 774.7 to 843.6 |
 | prescaler_divides | met | extracted core | 4 whole input cycles in every output period, every corner and mismatch sample (15 runs) |
 | startup | met | extracted core | 50.65 ns (at most 200) at ss_cold, en = 11, code 63; 31.0 to 50.6 ns over the four cases |
 | extract_match | met | extracted core | 2.32 % (at most 3) at ss_cold; 2.08 to 2.32 %; the extraction against the schematic with the wire loads estimated before layout |
-| supply_current | met | extracted core | 6.08 mA (at most 8) at tt |
-| count_tt | met | extracted core | 0.89 counts (at most 1) at tt: 122 counted, 122.89 expected |
-| count | met | extracted core | 0.89 counts at tt; 0.19 to 0.89 over the three corners |
-| model_match | met | model | 0.037 % (at most 1) at tt; 0.035 to 0.037 % at codes 0, 32 and 63, which the fit does not use |
-| model_overlap | met | model | 87.34 % (at least 30) at ss_cold over all 63 pairs; 87.34 to 90.00 % |
+| supply_current | met | extracted core | 6.23 mA (at most 8) at tt |
+| count_tt | met | extracted core | 0.84 counts (at most 1) at tt |
+| count | met | extracted core | 0.84 counts at tt; 0.11 to 0.84 over the three corners |
+| model_match | met | model | 0.036 % (at most 1) at tt; 0.034 to 0.036 % at codes 0, 32 and 63, which the fit does not use |
+| model_overlap | met | model | 87.35 % (at least 30) at ss_cold over all 63 pairs; 87.35 to 90.03 % |
 | bandsel_window | met | model | 128 reference cycles |
 | bandsel_misses | met | model | 0 targets (at most 0) at every corner |
 | bandsel_targets | met | model | 221 targets, 1.48 to 1.70 GHz in 1 MHz steps |
@@ -77,19 +77,21 @@ temperatures, supplies and mismatch samples that the row names.
 | flow_setup_slack | met | routed | 0.047 ns (at least 0), slow and fast corners, 5 % derate |
 | flow_hold_slack | met | routed | 0.122 ns (at least 0) |
 | flow_derate | met | routed | 5 % |
-| phase_noise (stretch) | met | extracted core | -127.7 dBc/Hz (at most -110) at ff_hot; -130.8 to -127.7; an estimate (below) |
-| device_voltage (own) | met | extracted core | 1.315 V (at most 1.5) at ff_hot; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
-| handover_reach (own) | met | extracted core | 0.23 MHz (at least 0) at ss_cold; 0.23 to 1.11 MHz |
-| half_window (own) | met | extracted core | 4.07 MHz (at least 0) at ff_hot; 4.07 to 6.71 MHz |
+| phase_noise (stretch) | not met | extracted core | -101.96 dBc/Hz (at most -110) at ss_cold, wide mode; -102.91 to -101.96; an estimate that counts every frequency-modulating node (below), in `signoff/pending` |
+| device_voltage (own) | met | extracted core | 1.330 V (at most 1.5) at ss_cold; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
+| handover_reach (own) | met | extracted core | 0.22 MHz (at least 0) at ss_cold; 0.22 to 1.11 MHz |
+| half_window (own) | met | extracted core | 4.08 MHz (at least 0) at ff_hot; 4.08 to 6.70 MHz |
 | slope_sign (own) | met | extracted core | 0 sign changes at codes 0, 32 and 63, every corner |
 | count_window (own) | met | extracted core | 16 reference cycles at every corner |
-| off_current_tt (own) | met | extracted core | 0.098 uA (at most 1) at tt |
-| off_current (own) | met | extracted core | 6.91 uA (at most 10) at ff_hot |
+| off_current_tt (own) | met | extracted core | 0.097 uA (at most 1) at tt |
+| off_current (own) | met | extracted core | 6.86 uA (at most 10) at ff_hot |
 | code_step (own) | met | extracted core | 0.078 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16 |
 | flow_crossings (own) | met | routed | 0 register inputs fed across clock domains outside the synchronisers |
-| model_half_window (own) | met | model | 3.20 MHz (at least 0) at ss_cold over every code; 3.20 to 5.85 MHz |
-| model_handover (own) | met | model | 0.068 MHz (at least 0) at ss_cold, code 63, over every code; 0.068 to 1.38 MHz (design notes, section 8) |
-| core_area (own, core) | not met | drawn core | 46,280 um2 (at most 22,500), in `signoff/pending` |
+| model_half_window (own) | met | model | 3.18 MHz (at least 0) at ss_cold over every code; 3.18 to 5.86 MHz |
+| model_handover (own) | met | model | 0.063 MHz (at least 0) at ss_cold, code 63, over every code; 0.063 to 1.39 MHz (design notes, section 8) |
+| core_area (own, core) | not met | drawn core | 46,404 um2 (at most 22,500), in `signoff/pending` |
+| fm_total (own, not built) | not met | extracted core | -102.0 dBc/Hz wide and -111.5 narrow at ss_cold (at most -122 in both modes), from the phase_noise bench; in `signoff/pending` with the tail and the vpark drive |
+| junction_forward (own, not built) | not met | extracted core | 0.30 V forward on the varactor's source and drain at ss_cold, code 0, Vtune 0 (kvco bench's forward_max_v), against troughs above -0.1 V; in `signoff/pending` |
 | tank_balance (own, core) | met | drawn core | 0.37 % (at most 5) between the wiring capacitance of tp and tn |
 
 DRC (the kit's KLayout deck) and LVS (Magic and Netgen) of the drawn core
@@ -179,11 +181,10 @@ The band-select logic (`rtl/nowtune_bandsel.sv`) has the ports below.
 | out_of_range | output | the search ended on code 0 or 63 with the target beyond it |
 
 A search starts with a wait of 128 clk_ref cycles (2.56 us) for start-up and
-the loop filter, during which hold_vtune is high, and waits 8 cycles after
-each code step for the bank's off lines, which the code-step records set
-(design notes, section 11). A search for 1.575 GHz on a steady fdiv takes
-1107 clk_ref cycles (22.1 us, seven windows; `benches/search_time.sv` in
-Icarus).
+the loop filter, during which hold_vtune is high, and waits 28 cycles after
+each code step for the bank's off lines (design notes, sections 4 and 11).
+A search for 1.575 GHz on a steady fdiv takes 1227 clk_ref cycles (24.5 us,
+seven windows; `benches/search_time.sv` in Icarus).
 
 ## 4 Use
 

@@ -74,7 +74,7 @@ The failures below were met in this order.
 | A replica diode tied to vpark let vpark climb from 0.613 to 0.697 V once the tank ran. | The tank's common-mode step at start-up pushed charge through the bias resistors and turned the diode replica off. | The replica is a follower with its drain on vdd and an 80 uA sink. |
 | Frequency points read the tuning curve too high in vtune, by 9 MHz at one ss_cold point after 30 ns against 280 ns. | With 10 kohm bias resistors and 4 pF coupling capacitors, the varactor's source and drain took about 100 ns to return after the start-up step of ct. | 2 pF coupling and 2.5 kohm rppd, which settle in about 15 ns, for about 9 % more tank loss. |
 | en = 00 drew 18.9 uA at ff_hot (schematic, supply bench). | The varactor's two dividers stayed on, and the buffer's and prescaler's PMOS mirrors leaked with their gates floating once their sinks were off. | The varactor bias comes from a mirror that en0 turns off, the bank's line reference has an enable switch, and a 1 um PMOS pulls each mirror gate to vdd at en0 = 0. 0.099 uA at tt on the schematic. |
-| After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waited 28 reference cycles after each code step (codestep bench, section 4; 8 since the follower, section 11). |
+| After the bank code stepped from 32 to 16, the next window read 1.1 counts low at a 4-cycle wait (ss_cold, first varactor). | The line drivers' PMOS has its source on the 0.69 V line reference, so at ss_cold it has about 0.55 V of VSG, and the off nodes, rectified by the swing through the switch junctions, pull the reference down. | The reference is a 7 kohm divider switched by en0, the drivers of bits 4 and 5 are wider, and the logic waited 28 reference cycles after each code step (codestep bench, sections 4 and 11). |
 | The count bench's known-window tests failed after the code-step figure was added. | The code-step script named its 40 ns frequency window WINDOW_NS, which replaced the count's 320 ns window of the same name in the same module. | The code-step window is STEP_WINDOW_NS. |
 | The extracted core ran about seven times slower than the schematic (215 s for a 30 ns point of two macros), and its operating point needed gmin stepping. | Magic gives every gate finger its own transistor (560 in the pair) and every resistor segment its own device, and leaves metal islands that reach only capacitors. | `layout/reduce_extraction.py` merges fingers into ng devices with summed junction areas and resistor chains into one resistor, and drops the islands; 31 s for the same point. Section 5 gives what this changes. |
 | The whole `.ci/run` took 182 CPU-minutes with the core extracted, against the plan's 150. | The merged extraction simulates about 20 % slower than the schematic, and the rows added for the review (hand-over and half-window at three codes, device voltages at eight points, the code step) added about 35 CPU-minutes. | Every transient deck runs on ngspice's KLU solver, which gave the same waveform (the same frequency to 1e-11 on a 30 ns point at tt) in 12.1 s against 18.5 s. The hand-over and device-voltage points are taken from the kvco bench's own points (31 points a run against 48 in three benches). The phase-noise deck stays on the default solver because ngspice has no .noise with KLU. With these and the start-up and prescaler lengths of the next row, the `.ci/run` of 2026-12-23 on a clean clone of bd62358 took 148.2 CPU-minutes and 28.1 min wall on 8 cores, model, logic, flow and four planted faults included, and those of a526e16 and de9e2a2, whose model bench runs five macro points, 147.1 and 142.6 CPU-minutes. |
@@ -91,6 +91,7 @@ The failures below were met in this order.
 | Icarus would not pass a string parameter down to the model, and ended some benches with a line that could not be parsed. | Icarus 13 binds no typed string parameter passed through two levels, and prints `$finish called` on a plain `$finish`. | The parameter file comes in as a macro or by `defparam` from the top, and the benches end with `$finish(0)`. |
 | The count's figure failed with "time does not increase" once its deck ran at reltol 1e-3. | ngspice writes one row for each event iteration of the XSPICE logic at one analog time, so 31 rows at 511.065 ns (the window's close) held the same time. | The wrdata reader keeps the last row of a repeated time and still refuses time that goes backwards. |
 | The whole run's CPU time read zero when `.ci/run` took it from `times` through a pipe. | A pipeline or command substitution runs `times` in a forked shell, whose child times start at zero. | `.ci/run` writes `times` to a file from its own shell and reads that. |
+| The flow's setup slack read -0.228 ns (at least 0) once the logic's wait after a code step was cut from 28 to 8 cycles. | The constant changed the synthesised logic, and the routed timing, at +0.047 ns with 28, had almost no margin. | The logic keeps 28 cycles; a shorter wait needs timing margin in the flow first. |
 
 ## 3 Length of a Frequency Point
 
@@ -460,10 +461,11 @@ The two read as below at ss_cold on the extracted core.
 | 8 | 0.013 | 0.014 |
 | 12 to 28 | 0.001 to 0.009 | 0.016 to 0.020 |
 
-They agree within 0.02 counts from 6 cycles on, so the logic's wait after a
-code step is now 8 reference cycles (SETTLE_CODE), against 28 before, and a
-search for 1.575 GHz takes 1107 reference cycles (22.1 us). No waveform
-behind the sequence figures was read.
+They agree within 0.02 counts from 6 cycles on, so the records support a
+wait of 8 reference cycles after a code step. The logic keeps 28
+(SETTLE_CODE), because a build with 8 re-synthesised and routed to -0.228 ns
+of setup slack in the flow (section 2). No waveform behind the sequence
+figures was read.
 
 ## 12 Phase-Noise Estimate
 

@@ -36,11 +36,12 @@ The coil and the blocks right of the tank are outside the drawn core.
 
 The table below holds every row of the specification and the project's own
 rows, with the figure and the corner at which it is worst. The figures come
-from the `.ci/run` of 2026-12-23 on a clean clone of de9e2a2, whose tables
-are the same to the last digit as those of the run of a526e16 (`signoff run`
-on `signoff/nowtune.toml` ended SIGNOFF PASS, and on
-`signoff/nowtune_core.toml` SIGNOFF OPEN, with only the core's area row of
-`signoff/pending` failing). The column
+from the `.ci/run` of 2026-12-23 on a clean clone of a0134bf, the core with
+the line reference's follower (its 34 rows of `signoff/nowtune.toml` passed,
+the stretch row missed, and `signoff/nowtune_core.toml` was OPEN on the
+core's area alone); the analog rows not named in that run's table were read
+from a run of 19e380c on the same circuits. The time table of section 5 is
+from the run of de9e2a2 and was not redone. The column
 "circuit" says what each figure comes from: "extracted core" is Magic's
 extraction of the drawn core (fingers and resistor segments merged, design
 notes section 5) with the coil, buffer and prescaler as schematics with
@@ -85,7 +86,7 @@ temperatures, supplies and mismatch samples that the row names.
 | count_window (own) | met | extracted core | 16 reference cycles at every corner |
 | off_current_tt (own) | met | extracted core | 0.097 uA (at most 1) at tt |
 | off_current (own) | met | extracted core | 6.86 uA (at most 10) at ff_hot |
-| code_step (own) | met | extracted core | 0.078 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16 |
+| code_step (own) | met | extracted core | 0.016 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16, 40 ns after the operating point, against a run held at code 16 (design notes, section 11) |
 | flow_crossings (own) | met | routed | 0 register inputs fed across clock domains outside the synchronisers |
 | model_half_window (own) | met | model | 3.18 MHz (at least 0) at ss_cold over every code; 3.18 to 5.86 MHz |
 | model_handover (own) | met | model | 0.063 MHz (at least 0) at ss_cold, code 63, over every code; 0.063 to 1.39 MHz (design notes, section 8) |

@@ -39,9 +39,8 @@ rows, with the figure and the corner at which it is worst. The figures come
 from the `.ci/run` of 2026-12-23 on a clean clone of a0134bf, the core with
 the line reference's follower (its 34 rows of `signoff/nowtune.toml` passed,
 the stretch row missed, and `signoff/nowtune_core.toml` was OPEN on the
-core's area alone); the analog rows not named in that run's table were read
-from a run of 19e380c on the same circuits. The time table of section 5 is
-from the run of de9e2a2 and was not redone. The column
+core's area alone). The time table of section 5 is from the run of de9e2a2
+and was not redone on this circuit. The column
 "circuit" says what each figure comes from: "extracted core" is Magic's
 extraction of the drawn core (fingers and resistor segments merged, design
 notes section 5) with the coil, buffer and prescaler as schematics with

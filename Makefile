@@ -139,7 +139,7 @@ JOBS    ?= 2
 RECORDS := doc/records
 SWEEPS  := $(BUILD)/signoff/sweeps.sim
 
-.PHONY: tank kvco length crossings backcalc model bandsel vpark-settle
+.PHONY: tank kvco length node-settle crossings backcalc model bandsel vpark-settle
 tank: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
@@ -159,7 +159,7 @@ kvco: all
 	  $(RECORDS)/kvco_$(MODE)_$(CORNER)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel $(BUILD)/vpark_*
+	rm -rf $(BUILD)/xschem $(BUILD)/spice $(BUILD)/cosim $(BUILD)/logic $(BUILD)/flow $(BUILD)/signoff $(BUILD)/model_* $(BUILD)/bandsel $(BUILD)/vpark_* $(BUILD)/settle_*
 
 # CI's 30 ns frequency points against settled ones: codes 0, 25 and 63,
 # Vtune 0.3, 0.6 and 0.9 V, both modes, each point a run of 200 ns
@@ -171,6 +171,15 @@ length: all
 	@mkdir -p $(RECORDS)
 	$(PYTHON) -m meas.sweeps length $(BUILD)/length_$(CORNER)/spec/point_length $(CORNER) \
 	  $(RECORDS)/point_length_$(CORNER)
+
+# bias nodes of the tank over 1 us from the operating point, code 16, Vtune 0.6 V
+node-settle: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown CORNER=$(CORNER); use one of: $(CORNERS)"; exit 2;; esac
+	signoff sim sweeps/sweeps.toml node_settle --corner $(CORNER) --out $(BUILD)/settle_$(CORNER)
+	@mkdir -p $(RECORDS)
+	$(PYTHON) -m meas.sweeps settle $(CORNER) $(BUILD)/settle_$(CORNER)/spec/node_settle/$(CORNER)/c16.wrdata \
+	  $(RECORDS)/node_settle_$(CORNER)
 
 # a loop filter of 10, 47 and 100 pF switched onto vpark from either rail
 vpark-settle: all

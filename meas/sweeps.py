@@ -6,6 +6,7 @@
     python3 -m meas.sweeps tank CORNER SOURCE OUTPUT_STEM
     python3 -m meas.sweeps kvco CORNER MODE SOURCE OUTPUT_STEM
     python3 -m meas.sweeps length SOURCE [CORNER OUTPUT_STEM]
+    python3 -m meas.sweeps settle CORNER WRDATA OUTPUT_STEM
 
 SOURCE is the bench folder that signoff sim wrote (its runs are named
 CORNER_PARAMETER_VALUE); OUTPUT_STEM gets .csv and .png.
@@ -15,6 +16,8 @@ import glob
 import os
 import re
 import sys
+
+import numpy as np
 
 from meas import figures, waveform
 from meas.waveform import MeasureError
@@ -124,6 +127,56 @@ def point_length(source, corner=None, record=None):
     return worst
 
 
+# ---- node settling ------------------------------------------------------------
+SETTLE_NODES = ("ct", "ref", "line0", "vbias", "sd_p", "ctrl_wide", "vpark_v")
+SETTLE_TIMES_NS = (10.0, 30.0, 100.0, 300.0)
+SETTLE_CYCLES = 8
+
+
+def cycle_mean(time, value, carrier, start):
+    """Mean of value over whole carrier cycles from the first rising crossing after start."""
+    rises = waveform.crossings(time, carrier, 0.0, "rise")
+    rises = rises[rises >= start]
+    if len(rises) < SETTLE_CYCLES + 1:
+        raise MeasureError(f"{len(rises)} carrier cycles after {start * 1e9:.0f} ns, "
+                           f"need {SETTLE_CYCLES + 1}")
+    grid = np.linspace(rises[0], rises[SETTLE_CYCLES], 64 * SETTLE_CYCLES + 1)
+    return float(np.mean(np.interp(grid[:-1], time, value)))
+
+
+def node_settle(corner, path, record):
+    """Level of each bias node, cycle-averaged, at fixed times and at the end of one run.
+
+    The move after 10 ns is what a frequency point that starts reading at
+    10 ns still sees; the move from the operating point is what the swing
+    does to the node."""
+    columns = waveform.read_wrdata(path)
+    time = waveform.column(columns, "time")
+    carrier = waveform.column(columns, "vd")
+    last = time[-1] - 2 * SETTLE_CYCLES / waveform.frequency(time, carrier, time[-1] / 2)
+    starts = [t * 1e-9 for t in SETTLE_TIMES_NS] + [last]
+    if last <= starts[-2]:
+        raise MeasureError(f"{path}: ends at {time[-1] * 1e9:.1f} ns, before the last read")
+    rows = []
+    for node in SETTLE_NODES:
+        value = waveform.column(columns, node)
+        levels = [cycle_mean(time, value, carrier, start) for start in starts]
+        rows.append((node, float(value[0]), levels))
+        print(f"{node}: {value[0]:.4f} V at the operating point, {levels[0]:.4f} V at 10 ns, "
+              f"{levels[-1]:.4f} V at the end, {1e3 * (levels[-1] - levels[0]):+.1f} mV after 10 ns")
+    with open(f"{record}.csv", "w") as handle:
+        handle.write(f"# node_settle at {corner}: cycle means over {SETTLE_CYCLES} carrier cycles "
+                     f"from each time, extracted core, code 16, Vtune 0.6 V, wide mode; "
+                     f"{run_label()}\n")
+        times = ",".join(f"v_{t:g}ns" for t in SETTLE_TIMES_NS)
+        handle.write(f"node,v_op,{times},v_end,move_after_10ns_mv,move_from_op_mv\n")
+        for node, operating, levels in rows:
+            values = ",".join(f"{level:.4f}" for level in levels)
+            handle.write(f"{node},{operating:.4f},{values},{1e3 * (levels[-1] - levels[0]):+.1f},"
+                         f"{1e3 * (levels[-1] - operating):+.1f}\n")
+    return {node: levels[-1] - levels[0] for node, _, levels in rows}
+
+
 def run_label():
     """Commit of the tree that made a record, and the day."""
     import datetime
@@ -169,6 +222,8 @@ def main(argv):
             point_length(argv[2])
         elif len(argv) == 5 and argv[1] == "length":
             point_length(argv[2], argv[3], argv[4])
+        elif len(argv) == 5 and argv[1] == "settle":
+            node_settle(argv[2], argv[3], argv[4])
         else:
             print(__doc__.strip(), file=sys.stderr)
             return 2

@@ -118,3 +118,46 @@ def test_point_length_of_an_absent_corner_fails(tmp_path):
     chirp_point(tmp_path / "tt_code_0_tune_0.6_wide_1", "w_c0_t60", 1.80e9, 1.80e9)
     with pytest.raises(MeasureError):
         sweeps.point_length(str(tmp_path), "ff_hot")
+
+
+def settle_run(path, stop=400e-9, drop=None):
+    time = np.arange(0, stop, STEP)
+    carrier = 0.8 * np.sin(2 * math.pi * 1.5e9 * time)
+    names = [name for name in sweeps.SETTLE_NODES if name != drop]
+    with open(path, "w") as handle:
+        handle.write("time vd " + " ".join(names) + "\n")
+        for t, v in zip(time, carrier):
+            # each node rides the carrier; vbias decays from +20 mV with 30 ns, sd_p falls
+            levels = {name: 0.5 + 0.05 * v for name in names}
+            if "vbias" in levels:
+                levels["vbias"] += 0.020 * math.exp(-t / 30e-9)
+            if "sd_p" in levels:
+                levels["sd_p"] -= 0.010 * (1 - math.exp(-t / 50e-9))
+            handle.write(f"{t:.6e} {v:.6e} " + " ".join(f"{levels[n]:.7e}" for n in names) + "\n")
+
+
+def test_node_settle_known_moves(tmp_path):
+    settle_run(tmp_path / "c16.wrdata")
+    moves = sweeps.node_settle("tt", str(tmp_path / "c16.wrdata"), str(tmp_path / "record"))
+    # means over the 8 cycles from 10 ns, which end at 10 + 8 / 1.5 GHz
+    start, stop = 10e-9, 10e-9 + 8 / 1.5e9
+
+    def window_mean(tau):
+        return tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau))
+
+    assert moves["vbias"] * 1e3 == pytest.approx(-20 * window_mean(30e-9), abs=0.05)
+    assert moves["sd_p"] * 1e3 == pytest.approx(-10 * window_mean(50e-9), abs=0.05)
+    assert moves["ct"] == pytest.approx(0, abs=1e-4)
+    assert "vbias,0.5200" in (tmp_path / "record.csv").read_text()
+
+
+def test_node_settle_missing_node_fails(tmp_path):
+    settle_run(tmp_path / "c16.wrdata", drop="ctrl_wide")
+    with pytest.raises(MeasureError):
+        sweeps.node_settle("tt", str(tmp_path / "c16.wrdata"), str(tmp_path / "record"))
+
+
+def test_node_settle_short_run_fails(tmp_path):
+    settle_run(tmp_path / "c16.wrdata", stop=200e-9)
+    with pytest.raises(MeasureError):
+        sweeps.node_settle("tt", str(tmp_path / "c16.wrdata"), str(tmp_path / "record"))

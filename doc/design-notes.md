@@ -435,8 +435,7 @@ phase-noise bench counts (the lines' terms are under -150 dBc/Hz).
 
 Before the change, a 1 us run of the extracted macro from the operating
 point and the start charge (code 16, Vtune 0.6 V, `benches/sweeps/node_settle.sp`)
-showed the nodes below still moving after 10 ns. The same runs after the
-change were not made.
+showed the nodes below still moving after 10 ns.
 
 | node | tt | ss_cold |
 |---|---|---|
@@ -446,6 +445,31 @@ change were not made.
 | ct | +3 mV | +10 mV within about 100 ns |
 | vpark | within 1 mV | within 1 mV |
 | frequency, 10 to 40 ns against settled | +0.13 % | +0.27 % |
+
+After the change, `make node-settle` (records `node_settle_tt.csv` and
+`node_settle_ss_cold.csv`, extracted core of 2b374f8, same circuit as the
+records' commit) reads each node as a mean over 8 carrier cycles, so the
+carrier's ripple on a node does not bias it. The swing no longer moves ref
+(0.1 mV from the operating point to the end of the run at both corners),
+but every node the varactor sees is still displaced at 10 ns by the start,
+since ct rises by 70 mV (tt) to 129 mV (ss_cold) with the swing and couples
+into the channel and the wide gates.
+
+| node, move after 10 ns (mV) | tt | ss_cold |
+|---|---|---|
+| ref | -6.1 | -9.6 |
+| line0 | -8.7 | -13.5 |
+| vbias | -11.4 | -17.2 |
+| sd_p | -28.5 | -44.7 |
+| ctrl_wide | +11.1 | +39.3 |
+| vpark | -1.0 | -3.4 |
+| ct | +1.5 | +6.4 |
+
+Every node is back at its operating level within about 100 ns, so the
+remaining error of a point is its start, not a sag. The waveform behind the
+ss_cold record was read: the differential swing is 1.91 Vpp at 8 ns and
+1.86 Vpp at 990 ns, sd_p runs from -0.124 to +0.486 V once settled, and
+the time step is 10 ps throughout.
 
 The code step is benched in the sequence of a search (`make
 codestep-sequence`, records `codestep_sequence_ss_cold.csv` and

@@ -14,21 +14,39 @@ set device_table {
     pair_cross         sg13_lv_pmos   {w 560  l 0.13 ng 280}    4
     pair_tail_low      sg13_lv_nmos   {w 96   l 0.5  ng 48}     1
     pair_tail_high     sg13_lv_nmos   {w 48   l 0.5  ng 24}     1
+    pair_foot_low      sg13_lv_nmos   {w 96   l 0.13 ng 48}     1
+    pair_foot_high     sg13_lv_nmos   {w 48   l 0.13 ng 24}     1
     pair_diode         sg13_lv_nmos   {w 2    l 0.5  ng 1}      1
+    pair_foot_diode    sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
     pair_sink_buf      sg13_lv_nmos   {w 2    l 0.5  ng 1}      1
     pair_sink_div      sg13_lv_nmos   {w 2    l 0.5  ng 1}      1
     pair_sink_var      sg13_lv_nmos   {w 1    l 0.5  ng 1}      1
     pair_sink_ref      sg13_lv_nmos   {w 1    l 0.5  ng 1}      1
-    pair_pass_low_n    sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
-    pair_pass_low_p    sg13_lv_pmos   {w 2    l 0.13 ng 1}      1
-    pair_off_low       sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
-    pair_pass_high_n   sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
-    pair_pass_high_p   sg13_lv_pmos   {w 2    l 0.13 ng 1}      1
-    pair_off_high      sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
+    pair_foot_sink     sg13_lv_nmos   {w 6    l 0.13 ng 3}      1
+    pair_bypass_n      sg13_lv_nmos   {w 8    l 0.13 ng 4}      1
+    pair_bypass_p      sg13_lv_pmos   {w 8    l 0.13 ng 4}      1
     pair_inv0_n        sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
     pair_inv0_p        sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
     pair_inv1_n        sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
     pair_inv1_p        sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    pair_on_low_n      sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
+    pair_on_low_p      sg13_lv_pmos   {w 4    l 0.13 ng 2}      1
+    pair_on_high_n1    sg13_lv_nmos   {w 1    l 0.13 ng 1}      1
+    pair_on_high_n2    sg13_lv_nmos   {w 1    l 0.13 ng 1}      1
+    pair_on_high_p1    sg13_lv_pmos   {w 2    l 0.13 ng 1}      1
+    pair_on_high_p2    sg13_lv_pmos   {w 2    l 0.13 ng 1}      1
+    pair_late_n        sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
+    pair_late_p        sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    pair_xor_n         sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
+    pair_xor_p         sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    pair_nor_n         sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
+    pair_nor_p         sg13_lv_pmos   {w 2    l 0.13 ng 1}      1
+    pair_drive_n       sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
+    pair_drive_p       sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    pair_filter_res    rhigh          {w 0.5  l 620}            20
+    pair_filter_mim    cap_cmim       {w 40   l 41.5}           1
+    pair_timer_res     rhigh          {w 0.5  l 270}            10
+    pair_timer_mim     cap_cmim       {w 20   l 20}             1
     bank_switch        sg13_lv_nmos   {w 12   l 0.13 ng 4}      1
     bank_mim           cap_cmim       {w 8    l 8}              1
     bank_bias          rhigh          {w 0.5  l 34}             6
@@ -870,28 +888,68 @@ proc draw_pair {} {
     return $bottom
 }
 
-# Bias row: mirror diode, sinks, enable pass gates and inverters, between
-# the channel under the pair and the channel over the tails.
+# Bias row: mirror diode and its footer, the filter's bypass gate, sinks and
+# their footer, enable inverters and footer drives, between the channel under
+# the pair and the channel over the tails.
 set bias_entries {
-    {pair_diode       ibias     vss       ibias     vss}
-    {pair_sink_buf    ibuf      vss       gate_low  vss}
-    {pair_sink_div    idiv      vss       gate_low  vss}
-    {pair_sink_var    ivar      vss       gate_low  vss}
-    {pair_sink_ref    iref      vss       gate_low  vss}
-    {pair_pass_low_n  ibias     gate_low  en0       vss}
-    {pair_pass_low_p  ibias     gate_low  en0_b     vdd}
-    {pair_off_low     gate_low  vss       en0_b     vss}
+    {pair_diode       ibias     diode_s   ibias     vss}
+    {pair_foot_diode  diode_s   vss       vdd       vss}
+    {pair_bypass_n    ibias     gate_tail bypass    vss}
+    {pair_bypass_p    ibias     gate_tail bypass_b  vdd}
+    {pair_sink_buf    ibuf      sink_s    gate_tail vss}
+    {pair_sink_div    idiv      sink_s    gate_tail vss}
+    {pair_sink_var    ivar      sink_s    gate_tail vss}
+    {pair_sink_ref    iref      sink_s    gate_tail vss}
+    {pair_foot_sink   vss       sink_s    on_low    vss}
     {pair_inv0_n      en0_b     vss       en0       vss}
     {pair_inv0_p      en0_b     vdd       en0       vdd}
-    {pair_pass_high_n gate_low  gate_high en1       vss}
-    {pair_pass_high_p gate_low  gate_high en1_b     vdd}
-    {pair_off_high    gate_high vss       en1_b     vss}
+    {pair_on_low_n    on_low    vss       en0_b     vss}
+    {pair_on_low_p    vdd       on_low    en0_b     vdd}
     {pair_inv1_n      en1_b     vss       en1       vss}
     {pair_inv1_p      en1_b     vdd       en1       vdd}
+    {pair_on_high_n1  on_high   vss       en0_b     vss}
+    {pair_on_high_n2  on_high   vss       en1_b     vss}
+    {pair_on_high_p1  on_high_m vdd       en0_b     vdd}
+    {pair_on_high_p2  on_high   on_high_m en1_b     vdd}
 }
-set bias_upper_nets {vdd vss ibias ibuf idiv ivar iref gate_low gate_high en0_b en1_b}
-set bias_lower_nets {en0 en1 en0_b en1_b ibias gate_low gate_high}
+set bias_upper_nets {vdd vss gate_tail ibias ibuf idiv ivar iref diode_s sink_s en0_b en1_b on_low on_high on_high_m ramp0 ramp1}
+set bias_lower_nets {en0 en1 en0_b en1_b ibias bypass bypass_b on_low vdd gate_tail}
+
+# Timer row under the footers: each enable's delayed copy and the XOR that
+# holds the bypass closed while the copy lags, then the bypass drive.
+set timer_entries {
+    {pair_late_n      late0     vss       ramp0     vss}
+    {pair_late_p      late0     vdd       ramp0     vdd}
+    {pair_late_n      late0_b   vss       late0     vss}
+    {pair_late_p      late0_b   vdd       late0     vdd}
+    {pair_xor_n       late0_b   edge0     en0       vss}
+    {pair_xor_p       late0_b   edge0     en0_b     vdd}
+    {pair_xor_n       late0     edge0     en0_b     vss}
+    {pair_xor_p       late0     edge0     en0       vdd}
+    {pair_late_n      late1     vss       ramp1     vss}
+    {pair_late_p      late1     vdd       ramp1     vdd}
+    {pair_late_n      late1_b   vss       late1     vss}
+    {pair_late_p      late1_b   vdd       late1     vdd}
+    {pair_xor_n       late1_b   edge1     en1       vss}
+    {pair_xor_p       late1_b   edge1     en1_b     vdd}
+    {pair_xor_n       late1     edge1     en1_b     vss}
+    {pair_xor_p       late1     edge1     en1       vdd}
+    {pair_nor_n       bypass_b  vss       edge0     vss}
+    {pair_nor_n       bypass_b  vss       edge1     vss}
+    {pair_nor_p       bypass_m  vdd       edge0     vdd}
+    {pair_nor_p       bypass_b  bypass_m  edge1     vdd}
+    {pair_drive_n     bypass    vss       bypass_b  vss}
+    {pair_drive_p     bypass    vdd       bypass_b  vdd}
+}
+set timer_upper_nets {on_low on_high vdd vss late0 late0_b late1 late1_b edge0 edge1 bypass_m bypass_b bypass}
+set timer_lower_nets {ramp0 ramp1 late0 late1 en0 en0_b en1 en1_b edge0 edge1 bypass_b}
+
+# Nets joined between the bias row's channels and the timer row's
+set cross_nets {en0 en1 en0_b en1_b on_low on_high bypass bypass_b ramp0 ramp1}
 set track_pitch 0.7
+set rows_x    -40.0
+set cross_x   -45.5
+set tracks_x  -52.0
 
 proc channel {nets top} {
     set channel [dict create]
@@ -903,31 +961,60 @@ proc channel {nets top} {
     return $channel
 }
 
+# Metal3 links of the cross nets between two pairs of channels, one x a net
+proc link_rows {first second x} {
+    foreach net $::cross_nets {
+        set from [expr {[dict exists [lindex $first 1] $net] ? [dict get [lindex $first 1] $net] : [dict get [lindex $first 0] $net]}]
+        set to [expr {[dict exists [lindex $second 0] $net] ? [dict get [lindex $second 0] $net] : [dict get [lindex $second 1] $net]}]
+        via via3 $x $from 0.22
+        via via3 $x $to 0.22
+        rect metal3 [expr {$x - 0.12}] $to [expr {$x + 0.12}] $from
+        set x [expr {$x - 0.6}]
+    }
+}
+
+# Supply tracks of a channel to the left rails
+proc supply_tracks {channel} {
+    global left_vdd_x left_vss_x tracks_x
+    set y [dict get $channel vdd]
+    rect metal4 $left_vdd_x [expr {$y - 0.15}] $tracks_x [expr {$y + 0.15}]
+    via via3 $left_vdd_x $y 0.22
+    set y [dict get $channel vss]
+    rect metal4 [expr {$left_vss_x + 0.5}] [expr {$y - 0.15}] $tracks_x [expr {$y + 0.15}]
+    via via3 [expr {$left_vss_x + 0.5}] $y 0.22
+    rect metal3 $left_vss_x [expr {$y - 0.16}] [expr {$left_vss_x + 0.5}] [expr {$y + 0.16}]
+    via via2 $left_vss_x $y 0.22
+}
+
 proc draw_bias {top} {
-    global bias_entries bias_upper_nets bias_lower_nets left_vss_x left_vdd_x
+    global bias_entries bias_upper_nets bias_lower_nets timer_entries timer_upper_nets timer_lower_nets
+    global left_vss_x left_vdd_x rows_x cross_x tracks_x
     set upper [channel $bias_upper_nets [expr {$top - 0.9}]]
     set row_y [expr {[dict get $upper [lindex $bias_upper_nets end]] - 3.2}]
     set lower [channel $bias_lower_nets [expr {$row_y - 3.4}]]
-    lassign [device_row $bias_entries -30.0 $row_y $upper $lower] left right
-    set link_end [link_channels $upper $lower [expr {$left - 0.8}]]
+    lassign [device_row $bias_entries $rows_x $row_y $upper $lower] left right
+    link_channels $upper $lower [expr {$left - 0.8}]
     set track_end [expr {max($right + 1.0, 33.0)}]
-    tracks $upper [expr {$link_end - 0.3}] $track_end
-    tracks $lower [expr {$link_end - 0.3}] $track_end
+    tracks $upper $tracks_x $track_end
+    tracks $lower $tracks_x $track_end
 
-    # Tails: sources on vss, drains on ct, gates up to the lower channel
+    # Tails: drains on ct, sources down to their footers, gates up to the
+    # lower channel. Their rings reach vss through the substrate.
     set tail_y [expr {[dict get $lower [lindex $bias_lower_nets end]] - 2.4}]
+    set foot_y [expr {$tail_y - 4.0}]
     set x -12.0
     set tail_x {}
-    foreach key {pair_tail_low pair_tail_high} gate {gate_low gate_high} {
+    set foot_ends {}
+    set foot_gates {}
+    foreach key {pair_tail_low pair_tail_high} footer {pair_foot_low pair_foot_high} gate {on_low on_high} {
         set nf [dict get [lindex [drawn $key] 1] nf]
         set half [expr {$nf * 0.88 / 2.0 + 0.7}]
         if {$key eq "pair_tail_high"} { set x [expr {$x + $half + 0.3}] }
         lassign [mos_at $key $x $tail_y] columns ring_half - gate_dy
-        tie_outer $columns $tail_y $ring_half $x
-        strap $columns 0 [expr {$tail_y + 0.45}]
-        strap $columns 1 [expr {$tail_y - 0.45}]
+        strap $columns 0 [expr {$tail_y - 0.45}]
+        strap $columns 1 [expr {$tail_y + 0.45}]
         set gate_y [expr {$tail_y + $gate_dy}]
-        set track [dict get $lower $gate]
+        set track [dict get $lower gate_tail]
         for {set j 0} {$j + 1 < [llength $columns]} {incr j 8} {
             set gate_x [expr {([lindex $columns $j] + [lindex $columns [expr {$j + 1}]]) / 2.0}]
             gate_via $gate_x $gate_y
@@ -935,21 +1022,57 @@ proc draw_bias {top} {
             via via3 $gate_x $track 0.22
         }
         lappend tail_x [lindex $columns 0] [lindex $columns end]
+
+        # Footer under its tail: drains up to the tail's sources on every
+        # drain column, sources on a strap to vss, gates down to their track
+        lassign [mos_at $footer $x $foot_y] foot_columns foot_ring - foot_dy
+        tie_outer $foot_columns $foot_y $foot_ring $x
+        strap $foot_columns 0 [expr {$foot_y - 0.45}]
+        strap $foot_columns 1 [expr {$foot_y + 0.45}]
+        for {set j 1} {$j < [llength $foot_columns]} {incr j 2} {
+            set column [lindex $foot_columns $j]
+            rect metal3 [expr {$column - 0.12}] [expr {$foot_y + 0.45}] [expr {$column + 0.12}] [expr {$tail_y - 0.45}]
+        }
+        rect metal3 [expr {[lindex $foot_columns 1] - 0.12}] [expr {$tail_y - 0.8}] [expr {[lindex $foot_columns end-1] + 0.12}] [expr {$tail_y - 0.3}]
+        lappend foot_ends [lindex $foot_columns 0] [lindex $foot_columns end]
+        set gate_y [expr {$foot_y - $foot_dy}]
+        for {set j 0} {$j + 1 < [llength $foot_columns]} {incr j 8} {
+            lappend foot_gates [list [expr {([lindex $foot_columns $j] + [lindex $foot_columns [expr {$j + 1}]]) / 2.0}] $gate_y $gate]
+        }
         set x [expr {$x + $half}]
     }
-    rect metal3 [lindex $tail_x 0] [expr {$tail_y - 0.6}] [lindex $tail_x end] [expr {$tail_y - 0.3}]
-    rect metal3 $left_vss_x [expr {$tail_y + 0.3}] [lindex $tail_x end] [expr {$tail_y + 0.6}]
-    via via2 $left_vss_x [expr {$tail_y + 0.45}] 0.22
+    rect metal3 [lindex $tail_x 0] [expr {$tail_y + 0.3}] [lindex $tail_x end] [expr {$tail_y + 0.6}]
 
-    # Supplies to the left rails
-    set y [dict get $upper vdd]
-    rect metal4 $left_vdd_x [expr {$y - 0.15}] $link_end [expr {$y + 0.15}]
-    via via3 $left_vdd_x $y 0.22
-    set y [dict get $upper vss]
-    rect metal4 [expr {$left_vss_x + 0.5}] [expr {$y - 0.15}] $link_end [expr {$y + 0.15}]
-    via via3 [expr {$left_vss_x + 0.5}] $y 0.22
-    rect metal3 $left_vss_x [expr {$y - 0.16}] [expr {$left_vss_x + 0.5}] [expr {$y + 0.16}]
-    via via2 $left_vss_x $y 0.22
+    # Footers' sources to the vss rail on Metal2, under the row links
+    set y [expr {$foot_y - 0.45}]
+    rect metal3 [expr {$rows_x + 3.0}] [expr {$y - 0.15}] [lindex $foot_ends end] [expr {$y + 0.15}]
+    via via2 [expr {$rows_x + 3.0}] $y 0.22
+    rect metal2 $left_vss_x [expr {$y - 0.3}] [expr {$rows_x + 3.0}] [expr {$y + 0.3}]
+
+    # Timer row and its channels under the footers
+    set timer_upper [channel $timer_upper_nets [expr {$foot_y - 2.9}]]
+    set timer_y [expr {[dict get $timer_upper [lindex $timer_upper_nets end]] - 3.2}]
+    set timer_lower [channel $timer_lower_nets [expr {$timer_y - 3.4}]]
+    lassign [device_row $timer_entries $rows_x $timer_y $timer_upper $timer_lower] timer_left timer_right
+    link_channels $timer_upper $timer_lower [expr {$timer_left - 0.8}]
+    set timer_end [expr {$timer_right + 1.0}]
+    tracks $timer_upper $tracks_x $timer_end
+    tracks $timer_lower $tracks_x $timer_end
+    foreach gate $foot_gates {
+        lassign $gate gate_x gate_y net
+        gate_via $gate_x $gate_y
+        set track [dict get $timer_upper $net]
+        rect metal3 [expr {$gate_x - 0.11}] [expr {$track - 0.16}] [expr {$gate_x + 0.11}] $gate_y
+        via via3 $gate_x $track 0.22
+    }
+    link_rows [list $upper $lower] [list $timer_upper $timer_lower] $cross_x
+
+    # Supplies to the left rails, which reach down to the timer row
+    supply_tracks $upper
+    supply_tracks $timer_upper
+    set bottom [dict get $timer_upper vss]
+    rect metal2 [expr {$left_vss_x - 0.12}] [expr {$bottom - 0.16}] [expr {$left_vss_x + 0.12}] [expr {$tail_y + 1.05}]
+    rect metal3 [expr {$left_vdd_x - 0.12}] [expr {[dict get $timer_upper vdd] - 0.16}] [expr {$left_vdd_x + 0.12}] [dict get $upper vdd]
 
     # iref out to the left edge and up to the follower row on Metal5
     set y [dict get $upper iref]
@@ -964,7 +1087,89 @@ proc draw_bias {top} {
     rect metal3 -0.12 $y 0.12 [expr {$y + 0.5}]
     via via3 0 $y 0.22
 
-    return [list $upper $lower $track_end [expr {$tail_y - 0.45}]]
+    draw_filter $top $upper
+
+    return [list $upper $lower $track_end [expr {$tail_y + 0.45}]]
+}
+
+# Filter and timers right of the pair: three filter MIMs in a column beside
+# the tn spine, the filter and timer resistors under them, the timer MIMs
+# side by side under the column. Every MIM's bottom plate is on vss.
+proc draw_filter {top upper} {
+    set column 47.0
+    set size [dict get [lindex [drawn pair_filter_mim] 1] w]
+    set length [dict get [lindex [drawn pair_filter_mim] 1] l]
+    set half_x [expr {$size / 2.0 + 0.6}]
+    set half_y [expr {$length / 2.0 + 0.6}]
+    set x [expr {$column + $half_x}]
+    set base [expr {$top + 0.05}]
+    for {set k 0} {$k < 3} {incr k} {
+        place [device pair_filter_mim] $x [expr {$base + (2 * $k + 1) * $half_y}]
+    }
+    # Top plates joined across the gaps by TopMetal1 as wide as the plates
+    for {set k 1} {$k < 3} {incr k} {
+        set gap [expr {$base + 2 * $k * $half_y}]
+        rect metal6 [expr {$x - $size / 2.0}] [expr {$gap - 1.6}] [expr {$x + $size / 2.0}] [expr {$gap + 1.6}]
+    }
+
+    # Top plates down to the gate_tail track, bottom plates to vss
+    set tap_x 60.0
+    set y [dict get $upper gate_tail]
+    rect metal6 [expr {$tap_x - 0.82}] $y [expr {$tap_x + 0.82}] [expr {$base + 2.0}]
+    topvia $tap_x $y
+    rect metal5 [expr {$tap_x - 0.42}] [expr {$y - 0.42}] [expr {$tap_x + 0.42}] [expr {$y + 0.42}]
+    via via4 $tap_x $y 0.22
+    set vss_y [dict get $upper vss]
+    rect metal5 79.7 [expr {$vss_y - 0.3}] 80.3 [expr {$base + 0.6}]
+    via via4 80.0 $vss_y 0.22
+
+    # Filter resistor, ends down to ibias and gate_tail
+    set step 0.86
+    set res_half [expr {[dict get [lindex [drawn pair_filter_res] 1] l] / 2.0 + 0.28}]
+    set ends [resistor_chain pair_filter_res 53.5 [expr {$top + 2.0 + $res_half}] $step]
+    foreach end $ends net {ibias gate_tail} {
+        lassign $end ex ey
+        via via1 $ex $ey 0.22
+        rect metal2 [expr {$ex - 0.12}] [expr {$ey - 0.45}] [expr {$ex + 0.12}] $ey
+        via via2 $ex [expr {$ey - 0.45}] 0.22
+        riser $ex [expr {$ey - 0.45}] $upper $net
+    }
+    set res_top [expr {$top + 2.0 + 2 * $res_half}]
+
+    # Timer resistors above it, from each inverted enable to its ramp
+    set timer_half [expr {[dict get [lindex [drawn pair_timer_res] 1] l] / 2.0 + 0.28}]
+    foreach x0 {55.0 63.6} nets {{en0_b ramp0} {en1_b ramp1}} {
+        set ends [resistor_chain pair_timer_res $x0 [expr {$res_top + 2.0 + $timer_half}] $step]
+        foreach end $ends net $nets {
+            lassign $end ex ey
+            via via1 $ex $ey 0.22
+            rect metal2 [expr {$ex - 0.12}] [expr {$ey - 0.45}] [expr {$ex + 0.12}] $ey
+            via via2 $ex [expr {$ey - 0.45}] 0.22
+            riser $ex [expr {$ey - 0.45}] $upper $net
+        }
+    }
+    set track_right 72.0
+    tracks $upper 33.0 $track_right
+
+    # Timer MIMs under the column, each top plate tapped onto its ramp track
+    set timer [dict get [lindex [drawn pair_timer_mim] 1] w]
+    set timer_half [expr {$timer / 2.0 + 0.6}]
+    set timer_y [expr {$vss_y - 3.3 - $timer_half}]
+    foreach mx [list [expr {$column - 0.2 + $timer_half}] [expr {$column + 0.0 + 3 * $timer_half}]] net {ramp0 ramp1} side {-1 1} {
+        place [device pair_timer_mim] $mx $timer_y
+        lassign [top_plate_tap $mx [dict get $upper $net] $timer $side] tx ty
+        via via4 $tx $ty 0.22
+        if {$side > 0} {
+            rect metal4 $track_right [expr {$ty - 0.15}] [expr {$tx + 0.3}] [expr {$ty + 0.15}]
+        }
+        set tongue [expr {$mx + $side * ($timer_half - 1.5)}]
+        rect metal5 [expr {$tongue - 0.3}] [expr {$vss_y + 0.3}] [expr {$tongue + 0.3}] [expr {$timer_y + $timer_half - 0.5}]
+        via via4 $tongue $vss_y 0.22
+    }
+    set y [dict get $upper vss]
+    rect metal4 $track_right [expr {$y - 0.15}] [expr {$column + 4 * $timer_half}] [expr {$y + 0.15}]
+    set seam [expr {$column - 0.2 + 2 * $timer_half}]
+    rect metal5 [expr {$seam - 0.5}] [expr {$timer_y - $timer_half}] [expr {$seam + 0.5}] [expr {$timer_y + $timer_half}]
 }
 
 # ---- varactors --------------------------------------------------------------

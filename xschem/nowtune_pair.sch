@@ -476,7 +476,7 @@ N -1080 250 -930 250 {}
 C {sg13g2_pr/cap_cmim.sym} -760 330 0 0 {name=CFILT1
 model=cap_cmim
 w=40u
-l=42u
+l=41.5u
 m=1
 spiceprefix=X}
 N -870 250 -760 250 {}
@@ -485,7 +485,7 @@ C {lab_pin.sym} -760 360 0 1 {name=l101 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -700 330 0 0 {name=CFILT2
 model=cap_cmim
 w=40u
-l=42u
+l=41.5u
 m=1
 spiceprefix=X}
 N -700 250 -700 300 {}
@@ -493,7 +493,7 @@ C {lab_pin.sym} -700 360 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -640 330 0 0 {name=CFILT3
 model=cap_cmim
 w=40u
-l=42u
+l=41.5u
 m=1
 spiceprefix=X}
 N -640 250 -640 300 {}

@@ -43,38 +43,44 @@ set wr_vecnames
 alterparam en0_dc = 1
 reset
 op
-let tail = -i(vct)
-let buf = -i(vbuf)
-let var = -i(vvar)
-let gate = v(xdut.gate_tail)
-let diode = v(ibias)
-print tail buf var gate diode > op_01.txt
+let level = -i(vct)
+set level_01 = "$&level"
+let tail_01_ma = level * 1e3
+echo "tail_01_ma = $&tail_01_ma"
+let sink = -i(vvar)
+set var_01 = "$&sink"
 alterparam en1_dc = 1
 reset
 op
-let tail = -i(vct)
-let buf = -i(vbuf)
-let var = -i(vvar)
-let gate = v(xdut.gate_tail)
-let diode = v(ibias)
-print tail buf var gate diode > op_11.txt
+let level = -i(vct)
+set level_11 = "$&level"
+let tail_11_ma = level * 1e3
+echo "tail_11_ma = $&tail_11_ma"
 alterparam en0_dc = 0
 alterparam en1_dc = 0
 reset
-op
-let tail = -i(vct)
-let idd = -i(vsupply)
-let gate = v(xdut.gate_tail)
-let diode = v(ibias)
-print tail idd gate diode > op_00.txt
 destroy all
-reset
 
-save vct#branch vbuf#branch vdiv#branch vvar#branch vref#branch xdut.gate_tail xdut.bypass ibias
+* off, 01 at 0.1 us, 11 at 20 us, 01 at 40 us
+save vct#branch vvar#branch xdut.gate_tail xdut.bypass
 tran 1n 60u 0 1n
 let tail = -vct#branch
-let buf = -vbuf#branch
 let var = -vvar#branch
-wrdata tail_step.wrdata tail buf var v(xdut.gate_tail) v(xdut.bypass)
+wrdata tail_step.wrdata tail var v(xdut.gate_tail) v(xdut.bypass)
+
+* each step: error at 200 ns and the worst error from 1 us to the next step,
+* against the operating point of the new state
+let dev_on = 100 * abs(tail / $level_01 - 1)
+let dev_up = 100 * abs(tail / $level_11 - 1)
+meas tran on_200ns_pct find dev_on at=0.3u
+meas tran on_after_1us_pct max dev_on from=1.1u to=19.9u
+meas tran up_200ns_pct find dev_up at=20.2u
+meas tran up_after_1us_pct max dev_up from=21u to=39.9u
+meas tran down_200ns_pct find dev_on at=40.2u
+meas tran down_after_1us_pct max dev_on from=41u to=59.9u
+
+* varactor sink at the end of the start wait against its settled level
+let dev_var = 100 * abs(var / $var_01 - 1)
+meas tran ivar_wait_pct find dev_var at=2.66u
 .endc
 .end

@@ -134,7 +134,7 @@ C {lab_pin.sym} -1080 -180 0 0 {name=l28 lab=en1_b}
 C {lab_pin.sym} -980 -90 0 0 {name=l29 lab=en1_b}
 N -940 -120 -900 -120 {}
 C {lab_pin.sym} -900 -120 0 1 {name=l30 lab=on_high}
-T {footer drive of the en1 leg: en0 and en1} -1040 -280 0 0 0.18 0.18 {layer=4}
+T {footer drive of the en1 leg: en0 and en1, into a 48u gate} -1040 -280 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/rhigh.sym} -760 -470 0 0 {name=RDLY0
 w=0.5u
 l=270u
@@ -155,7 +155,8 @@ N -760 -430 -680 -430 {}
 N -680 -430 -680 -420 {}
 C {lab_wire.sym} -720 -430 0 0 {name=w2 lab=ramp0}
 C {lab_pin.sym} -680 -360 0 1 {name=l32 lab=vss}
-T {timer: 0.9 Mohm x 0.6 pF at tt} -820 -530 0 0 0.18 0.18 {layer=4}
+T {timer: 0.9 Mohm x 0.6 pF at tt, window 0.2 to 0.6 us} -820 -530 0 0 0.18 0.18 {layer=4}
+T {minimum inverters: logic levels only} -600 -330 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -480 0 0 {name=MD0_P
 l=0.13u
 w=1u
@@ -271,7 +272,8 @@ N -760 -130 -680 -130 {}
 N -680 -130 -680 -120 {}
 C {lab_wire.sym} -720 -130 0 0 {name=w3 lab=ramp1}
 C {lab_pin.sym} -680 -60 0 1 {name=l56 lab=vss}
-T {timer: 0.9 Mohm x 0.6 pF at tt} -820 -230 0 0 0.18 0.18 {layer=4}
+T {timer: 0.9 Mohm x 0.6 pF at tt, window 0.2 to 0.6 us} -820 -230 0 0 0.18 0.18 {layer=4}
+T {minimum inverters: logic levels only} -600 -30 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -180 0 0 {name=MD1_P
 l=0.13u
 w=1u
@@ -436,7 +438,7 @@ C {lab_pin.sym} 140 -350 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 140 -190 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 80 -270 0 0 {name=l95 lab=bypass_b}
 C {lab_pin.sym} 140 -270 0 1 {name=l96 lab=bypass}
-T {bypass drive} -140 -440 0 0 0.18 0.18 {layer=4}
+T {bypass drive: minimum devices, a gate load of 16 um} -140 -440 0 0 0.18 0.18 {layer=4}
 N -1400 250 -1080 250 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 330 0 0 {name=MDIODE
 l=0.5u
@@ -524,6 +526,7 @@ N -760 110 -760 250 {}
 C {lab_pin.sym} -960 140 0 0 {name=l106 lab=bypass}
 C {lab_pin.sym} -800 140 0 1 {name=l107 lab=bypass_b}
 T {bypass: refills the filter after an enable edge} -960 60 0 0 0.18 0.18 {layer=4}
+T {8u each side, equal so their charges cancel: refill in 200 ns at ss_cold} -960 80 0 0 0.18 0.18 {layer=4}
 N -760 250 640 250 {}
 C {lab_wire.sym} -600 250 0 0 {name=l900 lab=gate_tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 360 0 0 {name=MSINK_BUF

@@ -629,23 +629,144 @@ The failures below were met while the bench was built.
 
 ## 13 Noise of the Tail
 
-The phase-noise bench puts ct at -115.5, -114.5 and -114.3 dBc/Hz at tt,
-ss_cold and ff_hot (K of ct 266, 213 and 280 MHz/V), so the tail is the
-largest term after the varactor's bias. A leaf deck of the pair's bias
-block (the tails into ct held at 0.55 V through 1 ohm, ibias from a kit PMOS
-mirror, build-only runs of 2026-12-23) gives the tail's current noise at
-1 MHz below, with the sense resistor's own noise taken out.
+Both tails and the four bias sinks take their gate from one node, gate_tail,
+which is held at the mirror diode's level at all times, with the macro off
+as well, since ibias flows whatever the enables. The diode reaches gate_tail
+through 620 um of rhigh (2.0 Mohm at tt, 2.9 at ss_cold, 1.24 at ff_hot) into
+three MIMs of 40 x 41.5 um (7.5 pF at tt), a corner near 10 kHz. Each leg is
+switched at its source by a footer as wide as the leg at 0.13 um, and a like
+footer under the diode, its gate on vdd, gives the diode the same drop, so the
+72:1 ratio holds. The sinks share one 6 um footer. en0 drives the en0 leg's
+and the sinks' footers, the AND of en0 and en1 the en1 leg's, so en = 10
+stays off as before.
+
+A footer that turns on draws its leg's channel charge from gate_tail, and one
+that turns off returns it. A transmission gate across the filter resistor
+(8u/0.13 on each side, 4 fingers) refills gate_tail from the diode for a
+window after every edge of en0 or en1. Each enable's inverted copy drives
+270 um of rhigh into a 20 x 20 um MIM, and an XOR of the enable and its
+delayed copy holds the bypass closed while the copy lags. The window is
+0.36 us at tt, 0.59 us at ss_cold and 0.20 us at ff_hot (leaf runs below),
+and it starts again on each edge of en1 while the macro runs. No bias node
+is switched to a rail, so the off state draws nothing more from vdd.
+
+The devices that the change adds are listed below.
+
+| device | size | reason |
+|---|---|---|
+| MFOOT_LOW, MFOOT_HIGH | 96u and 48u / 0.13, 48 and 24 fingers | 50 uA a finger, as in the diode's footer |
+| MFOOT_DIODE, MFOOT_SINK | 2u and 6u / 0.13 | the diode's replica drop, the sinks' footer at the same density |
+| RFILT, CFILT1 to CFILT3 | rhigh 0.5 x 620 um, 3 x cap_cmim 40 x 41.5 um | about 10 kHz; 2 Mohm keeps the tails' gate leakage to 1.3 mV at ff_hot |
+| MBYP_N, MBYP_P | 8u / 0.13 each, 4 fingers | refill within 200 ns at ss_cold; equal widths so that their charges cancel as they open |
+| RDLY0/1, CDLY0/1 | rhigh 0.5 x 270 um, cap_cmim 20 x 20 um | a window of 0.2 to 0.6 us |
+| timer, XOR and drive gates | 0.5u and 1u to 4u / 0.13 | logic levels only |
+
+### 13.1 Leaf Figures
+
+The leaf benches hold ct at 0.6 V through a source whose current is the
+tails' and park tp and tn at vdd. `benches/tail_noise.sp` feeds ibias through
+a kit PMOS mirror, as the phase-noise bench does, and reads the tails' current
+noise at 1 MHz through a noiseless current-controlled source, at en = 11.
+`benches/tail_step.sp` steps the enables from off to 01 at 0.1 us, to 11 at
+20 us and back to 01 at 40 us, and judges each step against the operating
+point of the new state, which includes the filter's settled offset. Both ran
+on the pair's schematic netlist of eecffda (the bench of 295d0b8) through a
+configuration under build that lists nowtune_pair as its cell, runs of
+2026-12-23. The tails' current noise is listed below.
 
 | tail gate | tt (pA/rtHz) | ss_cold | ff_hot |
 |---|---|---|---|
-| on the mirror, as drawn | 562 | 1152 | 539 |
-| 3 Mohm of rhigh and a 48 x 48 um MIM on the gate (64 x 64 um at ff_hot) | 79 | 67 | 67 |
+| on the mirror, the schematic of 2b374f8 before this change | 506 | 826 | 476 |
+| filtered, footed tails | 57.5 | 51.0 | 65.2 |
 
-The 72:1 mirror multiplies the diode's noise current, and the filter cuts
-it 17 to 25 dB, which would put ct at about -132 dBc/Hz or below. A tail of 1 um length
-and twice the width read the same, so the tail's own flicker is not the
-limit. Three ways of starting such a filter were tried on the leaf, none
-is in the macro.
+The step figures are listed below, as the error of the tail's current
+against the new state's settled level, in percent. The varactor sink is
+within 0.09 to 0.31 % of its level 2.56 us after enable.
+
+| step | at 200 ns, tt / ss_cold / ff_hot | worst after 1 us, tt / ss_cold / ff_hot |
+|---|---|---|
+| off to 01 | 0.24 / 0.17 / 0.41 | 0.31 / 0.10 / 0.38 |
+| 01 to 11 | 0.37 / 0.04 / 0.66 | 0.42 / 0.16 / 0.61 |
+| 11 to 01 | 0.27 / 0.24 / 0.39 | 0.31 / 0.15 / 0.33 |
+
+The settled levels are 2.404 and 3.602 mA at tt, 2.375 and 3.561 mA at
+ss_cold and 2.427 and 3.632 mA at ff_hot. Under the noise bench's mirror the
+tails carry 3.564 mA at tt (en = 11) against 3.603 mA before the change
+(-1.1 %), from the tails' lower drain voltage and the filter's offset.
+
+One waveform was read, that of ss_cold. The current dips 5.7 % 5 ns after off
+to 01, 2.6 % after 01 to 11 and rises 2.4 % after 11 to 01, and is within
+0.22 % of the level at the end of the state 200 ns after each step. The bypass
+opens 0.59 to 0.63 us after each edge with no visible step, and the current
+then creeps by under 0.06 % towards the operating point over the 20 us of the
+state. The error after 1 us is largest at ff_hot (0.6 %), because the
+tails' gate current of about 1 nA drops 1.3 mV across the filter resistor
+once the bypass opens.
+
+### 13.2 Macro Figures
+
+The figures below are from `signoff sim signoff/nowtune.toml BENCH --corner
+CORNER` on the extracted core of eecffda (Magic's merged extraction, the
+buffer and prescaler as schematics), runs of 2026-12-23. The phase-noise
+bench at ff_hot ran from a copy of the bench with one filter changed (13.4).
+The startup row reads 15.8 and 13.5 ns at code 0 and 31.8 and 24.9 ns at code 63 (en = 01 and
+11) at ss_cold, against 200 ns. The waveform of code 63, en = 01 was read:
+the differential swing is 0.71 Vpp over 20 to 30 ns, 0.94 Vpp over 30 to
+40 ns and 1.00 Vpp over 180 to 200 ns. The schematic core of bd16a03 read
+11.1 to 31.3 ns.
+
+The phase-noise bench's terms of the pair's nodes are listed below in
+dBc/Hz, wide mode and narrow mode, with the drawn macro before this change
+(`doc/records/phase_noise_before.csv`) for comparison.
+
+| node | before, tt wide | tt wide / narrow | ss_cold wide / narrow | ff_hot wide / narrow |
+|---|---|---|---|---|
+| ct (K at tt 269 MHz/V) | -115.5 | -127.5 / -127.5 | -131.2 / -131.2 | -125.8 / -125.8 |
+| gate_tail (gate_low and gate_high before) | -111.8 and -115.1 | -134.1 / -139.1 | -135.2 / -145.0 | -132.6 / -135.1 |
+| sink_s (the sinks' footer) | | -129.6 / -140.7 | -128.9 / -140.5 | -129.9 / -141.9 |
+| ibias | -112.4 | -152.9 / -157.9 | -155.4 / -165.1 | -149.1 / -151.5 |
+| foot_low, foot_high | | -150.8, -154.0 / -151.4, -154.6 | -153.4, -156.4 / -154.1, -157.1 | -149.3, -152.8 / -150.0, -153.5 |
+| power sum of the rows above | | -124.8 / -127.0 | -126.3 / -130.5 | -123.7 / -125.2 |
+| FM total | -102.9 / -111.7 | -103.5 / -113.4 | -103.7 / -113.5 | -103.4 / -113.4 |
+
+The drive nodes' terms are each one node's view through the tank nodes, so
+the power sum counts part of ct twice and is an upper bound. The target of
+-128 dBc/Hz for the pair's nodes together is missed. ct alone reads -127.5
+at tt and -125.8 at ff_hot, and the sum misses in wide mode at every corner.
+Two terms stay above the target.
+
+- ct keeps 2.21 nV/rtHz at tt, of which the cross pair's own noise is
+  1.97 nV (1.40 nV from each PMOS, 1.34 of it flicker), the filter resistor
+  0.65 nV and the tails 0.60 and 0.43 nV (a .noise of ct on the extracted
+  macro at tt with each device's contribution printed, build deck). No bias
+  change reaches the pair's share. The pair's width or length sets it, and
+  both move the tank's capacitance.
+- sink_s carries the 6 um footer's channel noise (1.6 nV/rtHz) into all
+  four sinks, and through ivar into the varactor's bias (K of -294 MHz/V in
+  wide mode at tt). A wider footer lowers it only with the diode's footer
+  widened in step, which then no longer matches the tails' footers.
+
+The supply bench on the extracted core reads 6.18 mA at tt and 6.47 mA at
+ff_hot (en = 11), and off currents of 0.057 uA at tt and 2.78 uA
+at ff_hot, below the drawn macro's 0.097 and 6.86 uA, since the footers at
+0.13 um with the tails above them leak less than the tails alone did. The
+core's DRC and LVS pass on eecffda (`signoff run signoff/nowtune_core.toml`),
+and its area grows from 46,404 to 53,343 um2 (the filter column beside the tn
+spine, the timer MIMs under it and the timer row under the tails).
+
+Not run on this circuit: the prescaler rows, the codestep row, the
+coverage, overlap, count, model and kvco rows (handover_reach among them), and
+the extract_match row. The tail step bench has no sign-off row and runs
+outside CI from a configuration that lists nowtune_pair as its cell.
+
+### 13.3 Earlier Attempts
+
+A leaf study of the drawn macro's bias block put a 3 Mohm rhigh and a 48 x 48
+um MIM on the tail gate and cut the tail's current noise at 1 MHz from
+562/1152/539 to 79/67/67 pA/rtHz at tt/ss_cold/ff_hot (64 x 64 um at
+ff_hot). A tail of 1 um length and twice the width read the same, so the
+tail's own flicker is not the limit. Three ways of starting such a filter
+were tried on that leaf, and none went into the macro.
 
 | attempt | start (tail to 90 %, ss_cold) | fault |
 |---|---|---|
@@ -653,6 +774,17 @@ is in the macro.
 | filter charged from the diode at all times, joined to the tail by an enable gate | 43 ns | the gate's channel noise reaches the tail gate unfiltered (163 pA/rtHz at ss_cold) |
 | filter on the tail gate at all times, tails switched by source footers | at once | each tail's channel charge (about 75 fC) dips the gate by 19 mV, and 3.6 to 11 % of the current returns only with the 12 us filter |
 
-The third needs the ramp-timed bypass of the first to refill the dip from
-the diode, with a timer that restarts when en1 rises while the macro runs.
-That is the next attempt, listed as `tail_noise` in the pending list.
+The macro now carries the third with the bypass of the first, timed from each
+enable edge.
+
+### 13.4 Failures and Fixes
+
+The failures below were met while the footed tails were built.
+
+| failure | cause | fix |
+|---|---|---|
+| The tail's current ran 1.3 % above its settled level 1 us after 01 to 11 at ff_hot (leaf, 3.6 Mohm filter). | The tails' gate current of about 1 nA drops 2.3 mV across the filter resistor, which the bypass removes and which returns over the filter's 10 us. | Filter resistor 2.0 Mohm at tt and the MIM grown to keep the noise: 0.6 % at ff_hot. |
+| The current stepped up by 0.3 to 0.4 % as the bypass opened. | The bypass PMOS was twice the NMOS, so its channel charge won. | Equal widths. |
+| At ss_cold the current was still 0.6 % low 200 ns after off to 01. | A 4u bypass at mid-rail has several kohm at -40 C. | 8u on each side, 4 fingers. |
+| DRC of the core: Metal3 notches under the tails' source straps, TopMetal1 spacing between the filter MIMs, a Metal5 notch between the timer MIMs. | The footers' drain risers ended beside the tails' via pads, the MIMs' top plates were joined by a 2 um strip, and the timer MIMs' plates met edge to edge. | A Metal3 band joins the risers under each tail, TopMetal1 as wide as the plates fills each gap, a Metal5 seam fills the timer MIMs' joint. |
+| The phase-noise bench at ff_hot stopped on "singular matrix" (eecffda). | The kit's rhigh model prints a debug warning for each of the bank's bias resistors at every operating point at ff_hot, and one of them was interleaved with ngspice's own "Warning: singular matrix", which the bench's error filter then took for the error form. | Not fixed here; the ff_hot figures of 13.2 come from the same bench run from a copy under build whose filter ignores any line that holds "warning". |

@@ -754,9 +754,13 @@ core's DRC and LVS pass on eecffda (`signoff run signoff/nowtune_core.toml`),
 and its area grows from 46,404 to 53,343 um2 (the filter column beside the tn
 spine, the timer MIMs under it and the timer row under the tails).
 
-Not run on this circuit: the prescaler rows, the codestep row, the
-coverage, overlap, count, model and kvco rows (handover_reach among them), and
-the extract_match row. The tail step bench has no sign-off row and runs
+At ss_cold on the same extracted core the prescaler bench reads 767 mVpp
+(757 to 789 over its four mismatch samples) with division by 4 in every run,
+the kvco bench reads handover_reach 0.30 MHz, half_window 5.39 MHz, a
+device_voltage of 1.327 V and a kvco_ratio of 0.435, and the codestep row
+reads 0.003 counts. Not run on this circuit: the prescaler, kvco and codestep
+benches at tt and ff_hot, and the coverage, overlap, count, model and
+extract_match rows. The tail step bench has no sign-off row and runs
 outside CI from a configuration that lists nowtune_pair as its cell.
 
 ### 13.3 Earlier Attempts

@@ -594,10 +594,12 @@ def noise_deck(common, nodes, classes, weights, mode, nodeset):
 # ============================================================================
 
 # KLU warns of a singular matrix on the first Newton step of the operating
-# point and then completes it by gmin stepping; only the error is fatal.
+# point and then completes it by gmin stepping; only the error is fatal. The
+# kit's OSDI debug lines can run into the warning on one line, so the word
+# just before the message decides, not the start of the line.
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
                          r"no such command|is not a valid .* line, ignored|Undefined parameter|Unable to open|"
-                         r"^(?!warning).*singular matrix|cannot open|no such vector|PPerror",
+                         r"(?<!warning: )(?<!warning:)singular matrix|cannot open|no such vector|PPerror",
                          re.IGNORECASE | re.MULTILINE)
 
 

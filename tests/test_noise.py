@@ -359,6 +359,9 @@ def test_oscillator_outside_tank_band_fails(tmp_path):
 def test_klu_warning_is_not_an_error():
     assert not noise.SPICE_ERROR.search("Warning: singular matrix:  check node xdut.tn\n")
     assert noise.SPICE_ERROR.search("Error: singular matrix\n")
+    interleaved = "OSDI(debug) n.xdut.xcore.x391.nr1: WARNING: V(i1Warning: singular matrix:  check node lo_p\n"
+    assert not noise.SPICE_ERROR.search(interleaved)
+    assert noise.SPICE_ERROR.search("OSDI(debug) n.x1: WARNING: V(i1\nError: singular matrix\n")
     assert noise.SPICE_ERROR.search("doAnalyses: TRAN:  Timestep too small\n")
 
 

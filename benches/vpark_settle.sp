@@ -22,7 +22,7 @@ rtn tn ct 1
 * wide mode
 vmode mode 0 {vdd}
 
-xvar tp tn vtune mode vpark ivar vdd 0 nowtune_var
+xvar tp tn vtune mode vpark ivar vdd vdd 0 nowtune_var
 
 * loop filter, precharge and hold switch
 .param cload_pf=10 vpre=0

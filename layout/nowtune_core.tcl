@@ -56,22 +56,42 @@ set device_table {
     var_couple         cap_cmim       {w 36   l 36}             1
     var_narrow         sg13_lv_nmos   {w 156  l 0.5  ng 39}     1
     var_wide           sg13_lv_nmos   {w 200  l 0.5  ng 50}     1
-    var_bias_res       rppd           {w 1    l 9.4}            4
-    var_tune_n         sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
-    var_tune_p         sg13_lv_pmos   {w 4    l 0.13 ng 1}      1
-    var_park_n         sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
-    var_park_p         sg13_lv_pmos   {w 4    l 0.13 ng 1}      1
-    var_inv_n          sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
-    var_inv_p          sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    var_bias_res       rppd           {w 1    l 4.7}            4
+    var_tune_n         sg13_lv_nmos   {w 32   l 0.13 ng 8}      1
+    var_tune_p         sg13_lv_pmos   {w 64   l 0.13 ng 16}     1
+    var_park_n         sg13_lv_nmos   {w 32   l 0.13 ng 8}      1
+    var_park_p         sg13_lv_pmos   {w 64   l 0.13 ng 16}     1
+    var_inv_n          sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
+    var_inv_p          sg13_lv_pmos   {w 4    l 0.13 ng 1}      1
     var_park_source    sg13_lv_pmos   {w 16   l 1    ng 4}      1
     var_reference      sg13_lv_pmos   {w 20   l 1    ng 5}      1
     var_feed           sg13_lv_pmos   {w 64   l 1    ng 16}     1
-    var_replica        sg13_lv_nmos   {w 28   l 0.5  ng 7}      1
+    var_replica        sg13_lv_nmos   {w 56   l 0.5  ng 14}     1
     var_sink_reference sg13_lv_nmos   {w 80   l 1    ng 16}     1
-    var_sink_replica   sg13_lv_nmos   {w 80   l 1    ng 16}     1
+    var_sink_replica   sg13_lv_nmos   {w 160  l 1    ng 32}     2
     var_park_res       rppd           {w 0.5  l 60}             10
     var_park_mim       cap_cmim       {w 40   l 40}             1
     var_bias_mim       cap_cmim       {w 30   l 30}             1
+    var_line_source    sg13_lv_pmos   {w 48   l 1    ng 12}     1
+    var_line_res       rppd           {w 0.5  l 60}             10
+    var_filter_a       sg13_lv_pmos   {w 0.15 l 20   ng 1}      1
+    var_filter_b       sg13_lv_pmos   {w 0.15 l 20   ng 1}      1
+    var_bypass_p       sg13_lv_pmos   {w 8    l 0.13 ng 2}      1
+    var_bypass_n       sg13_lv_nmos   {w 4    l 0.13 ng 1}      1
+    var_filter_mim     cap_cmim       {w 60   l 60}             1
+    var_sink_filter_a  sg13_lv_nmos   {w 0.15 l 20   ng 1}      1
+    var_sink_filter_b  sg13_lv_nmos   {w 0.15 l 20   ng 1}      1
+    var_bypass_sink    sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
+    var_sink_mim       cap_cmim       {w 60   l 60}             1
+    var_en_p           sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    var_en_n           sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
+    var_reset          sg13_lv_nmos   {w 1    l 0.13 ng 1}      1
+    var_ramp           sg13_lv_pmos   {w 1    l 4    ng 1}      1
+    var_ramp_cap       sg13_lv_pmos   {w 15   l 5    ng 3}      1
+    var_timer_p        sg13_lv_pmos   {w 1    l 0.5  ng 1}      1
+    var_timer_n        sg13_lv_nmos   {w 0.5  l 0.5  ng 1}      1
+    var_bypass_buf_p   sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
+    var_bypass_buf_n   sg13_lv_nmos   {w 0.5  l 0.13 ng 1}      1
 }
 set devices [dict create]
 foreach {name generator size pieces} $device_table {
@@ -977,21 +997,47 @@ proc draw_bias {top} {
 set var_entries {
     {var_tune_n         vtune     ctrl_wide mode      vss}
     {var_tune_p         ctrl_wide vtune     mode_b    vdd}
-    {var_park_n         ctrl_wide vpark     mode_b    vss}
-    {var_park_p         vpark     ctrl_wide mode      vdd}
+    {var_park_n         ctrl_wide vfilt     mode_b    vss}
+    {var_park_p         vfilt     ctrl_wide mode      vdd}
     {var_inv_p          mode_b    vdd       mode      vdd}
     {var_inv_n          mode_b    vss       mode      vss}
     {var_park_source    vdd       vpark     ivar      vdd}
     {var_reference      vdd       ivar      ivar      vdd}
     {var_feed           vdd       nref      ivar      vdd}
-    {var_replica        vdd       vbias     vpark     vss}
+    {var_replica        vdd       vbias     vfilt     vss}
     {var_sink_reference vss       nref      nref      vss}
-    {var_sink_replica   vss       vbias     nref      vss}
+    {var_sink_replica   vss       vbias     nsink     vss}
 }
-set var_upper_nets {vtune ctrl_wide vbias vpark vdd vss ivar nref mode_b}
-set var_lower_nets {mode mode_b ivar vpark nref vdd vss}
+set var_upper_nets {vtune ctrl_wide vbias vpark vdd vss ivar nref mode_b vfilt nsink}
+set var_lower_nets {mode mode_b ivar vpark nref vfilt nsink vdd vss}
+
+# Filter and start timer: a second row above the coupling MIMs, its nets
+# joined to the first row's by Metal3 links left of the varactors
+set filter_entries {
+    {var_line_source    vdd       vline     ivar      vdd}
+    {var_filter_a       vline     vmid      vss       vline}
+    {var_filter_b       vmid      vfilt     vss       vline}
+    {var_bypass_p       vline     vfilt     byp_b     vline}
+    {var_bypass_n       vline     vfilt     byp       vss}
+    {var_sink_filter_a  nref      nsmid     vpark     vss}
+    {var_sink_filter_b  nsmid     nsink     vpark     vss}
+    {var_bypass_sink    nref      nsink     byp       vss}
+    {var_en_p           en0_b     vdd       en0       vdd}
+    {var_en_n           en0_b     vss       en0       vss}
+    {var_reset          ramp      vss       en0_b     vss}
+    {var_ramp           vdd       ramp      ivar      vdd}
+    {var_ramp_cap       vdd       vdd       ramp      vdd}
+    {var_timer_p        byp       vdd       ramp      vdd}
+    {var_timer_n        byp       vss       ramp      vss}
+    {var_bypass_buf_p   byp_b     vdd       byp       vdd}
+    {var_bypass_buf_n   byp_b     vss       byp       vss}
+}
+set filter_upper_nets {vss vdd vline vmid vfilt nref nsmid nsink en0_b ramp byp byp_b}
+set filter_lower_nets {en0 en0_b ramp byp byp_b ivar vpark vline vfilt nsink nref vdd vss}
+set filter_bottom 133.5
 set var_bottom 90.5
 set var_end    86.5
+set row_link_x -89.5
 
 proc draw_var {} {
     global var_entries var_upper_nets var_lower_nets var_bottom var_end
@@ -1006,9 +1052,10 @@ proc draw_var {} {
     set outer_edge [expr {7.2 + 2 * $half_n + 2 * $half_w}]
     set ::riser_x {}
     lassign [device_row $var_entries -69.0 $row_y $upper $lower] left right
+    set var_end [expr {max($var_end, $right + 14.0)}]
     set row_risers $::riser_x
     set link_end [link_channels $upper $lower [expr {$left - 0.8}]]
-    tracks $upper [expr {min($link_end - 0.3, $::left_vdd_x - 0.8, -$outer_edge - 0.3)}] [expr {max($var_end, $outer_edge + 0.3)}]
+    tracks $upper [expr {min($link_end - 0.3, $::left_vdd_x - 0.8, -$outer_edge - 0.3, $::row_link_x - 0.6 * 7)}] [expr {max($var_end, $outer_edge + 0.3)}]
     tracks $lower [expr {$link_end - 0.3}] $var_end
 
     # Coupling MIMs, each joined to its tank spine on Metal5
@@ -1105,13 +1152,9 @@ proc draw_var {} {
     rect metal4 [expr {$tab_x + 0.9}] [expr {$tab_y - 0.16}] [expr {$tab_x + 1.5}] [expr {$tab_y + 0.16}]
     via via3 [expr {$tab_x + 1.5}] $tab_y 0.22
     riser [expr {$tab_x + 1.5}] $tab_y $lower vpark
-    # The bottom plate's Metal4 drop stays below the upper channel, whose
-    # tracks reach past the wide varactors under the MIM's right edge.
+    # The bottom plate sits on the lower channel's vss track
     set edge [expr {$park_mim_x + $park_half - 0.3}]
-    set drop_y [expr {$var_bottom + 1.5}]
-    via via4 $edge $drop_y 0.22
-    rect metal4 [expr {$edge - 0.16}] 84.0 [expr {$edge + 0.16}] $drop_y
-    rect metal4 74.5 84.0 $edge 84.32
+    via via4 $edge [dict get $lower vss] 0.22
 
     # Bias MIM in the right column under the tn centring MIM, its top plate
     # down through a tab at its left end and right to a riser beside the row
@@ -1147,6 +1190,72 @@ proc draw_var {} {
     via via2 $::left_vss_x $y 0.22
 
     return [list $upper $lower $var_end [dict get $lower vss]]
+}
+
+# Second row: line reference, filters and start timer. The filter MIMs sit
+# above its upper channel on the vss track, each top plate tapped on its
+# right edge and taken down to its track clear of the row's risers. Nets
+# shared with the first row rise on Metal3 left of the varactors.
+proc draw_filter_row {var_upper} {
+    global filter_entries filter_upper_nets filter_lower_nets filter_bottom row_link_x
+    set lower [channel $filter_lower_nets [expr {$filter_bottom + $::track_pitch * ([llength $filter_lower_nets] - 1)}]]
+    set row_y [expr {[dict get $lower en0] + 4.5}]
+    set upper [channel $filter_upper_nets [expr {$row_y + 4.2 + $::track_pitch * ([llength $filter_upper_nets] - 1)}]]
+    set ::riser_x {}
+    lassign [device_row $filter_entries -62.0 $row_y $upper $lower] left right
+    set link_end [link_channels $upper $lower [expr {$left - 0.8}]]
+
+    # Line resistors: three chains like the park resistor, right of the row
+    for {set k 0} {$k < 3} {incr k} {
+        set chain [resistor_chain var_line_res [expr {$right + 3.0 + 10.0 * $k}] [expr {$row_y - 1.0}] 0.86]
+        foreach end $chain net {vline vss} {
+            lassign $end x y
+            via via1 $x $y 0.22
+            rect metal2 [expr {$x - 0.12}] [expr {$y - 0.45}] [expr {$x + 0.12}] $y
+            via via2 $x [expr {$y - 0.45}] 0.22
+            riser $x [expr {$y - 0.45}] $lower $net
+        }
+    }
+    set track_start [expr {min($link_end - 0.3, $row_link_x - 0.6 * 7)}]
+    tracks $upper $track_start [expr {$right + 36.0}]
+    tracks $lower $track_start [expr {$right + 36.0}]
+    set row_risers $::riser_x
+
+    # Filter MIMs over the row, moved right until both taps clear the risers
+    set size [dict get [lindex [drawn var_filter_mim] 1] w]
+    set half [expr {$size / 2.0 + 0.6}]
+    set top_y [dict get $upper vss]
+    set mim_y [expr {$top_y - 0.5 + $half}]
+    set shift 0.0
+    for {set tries 0} {$tries < 40} {incr tries} {
+        set xs [list [expr {-62.0 + $half + $shift}] [expr {-62.0 + 3.0 * $half + 4.0 + $shift}]]
+        set ok 1
+        foreach mim_x $xs {
+            if {![clear_of [expr {$mim_x + $half + 2.5}] $row_risers 0.7]} { set ok 0 }
+        }
+        if {$ok} { break }
+        set shift [expr {$shift + 0.5}]
+    }
+    foreach key {var_filter_mim var_sink_mim} net {vfilt nsink} mim_x $xs {
+        place [device $key] $mim_x $mim_y
+        lassign [top_plate_tap $mim_x $mim_y $size 1] x y
+        lassign [stair $x $y 5 3 0.6] x y
+        riser $x $y $upper $net
+        via via4 [expr {$mim_x - $half + 1.0}] $top_y 0.22
+    }
+
+    # Links to the first row's upper channel
+    set k 0
+    foreach net {vdd vss ivar vpark nref vfilt nsink} {
+        set x [expr {$row_link_x - 0.6 * $k}]
+        set y1 [dict get $var_upper $net]
+        set y2 [dict get $lower $net]
+        via via3 $x $y1 0.22
+        via via3 $x $y2 0.22
+        rect metal3 [expr {$x - 0.12}] $y1 [expr {$x + 0.12}] $y2
+        incr k
+    }
+    return [list $upper $lower]
 }
 
 # ---- core -------------------------------------------------------------------
@@ -1188,6 +1297,7 @@ proc draw_core {} {
     lassign [draw_bias $pair_bottom] upper lower track_end ct_y
     set bottom [expr {$ct_y - 3.0}]
     lassign [draw_var] var_upper var_lower var_end top
+    lassign [draw_filter_row $var_upper] filter_upper filter_lower
 
     # Tank spines from the pair to the varactor MIMs
     foreach side {-1 1} {
@@ -1224,6 +1334,9 @@ proc draw_core {} {
     rect metal5 [expr {$en0_x - 0.15}] $y [expr {$en0_x + 0.15}] $gate_y
     via via4 $en0_x $gate_y 0.22
     rect metal4 $en0_x [expr {$gate_y - 0.15}] $gate_x [expr {$gate_y + 0.15}]
+    set en0_top [dict get $filter_lower en0]
+    rect metal5 [expr {$en0_x - 0.15}] $gate_y [expr {$en0_x + 0.15}] $en0_top
+    via via4 $en0_x $en0_top 0.22
     set ivar_x [expr {$left_vdd_x - 1.6}]
     set y [dict get $upper ivar]
     set y_var [dict get $var_upper ivar]

@@ -181,7 +181,7 @@ vtun  vtune_s 0 {tune_v}
 vmode mode_s  0 {vdd * wide}
 rtun  vtune_s vtune 1k
 rmode mode_s  mode  1k
-xvar tp tn vtune mode vpark ivar vdd 0 nowtune_var
+xvar tp tn vtune mode vpark ivar vdd vdd 0 nowtune_var
 .option num_threads=1 method=trap reltol=1e-4
 
 .control

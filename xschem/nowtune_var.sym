@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -10 120 -10 {}
-L 4 -120 170 120 170 {}
-L 4 -120 -10 -120 170 {}
-L 4 120 -10 120 170 {}
+L 4 -120 190 120 190 {}
+L 4 -120 -10 -120 190 {}
+L 4 120 -10 120 190 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=tp dir=inout}
 L 4 -140 10 -120 10 {}
 T {tp} -115 4 0 0 0.2 0.2 {}
@@ -29,11 +29,14 @@ T {vpark} -115 84 0 0 0.2 0.2 {}
 B 5 -142.5 107.5 -137.5 112.5 {name=ivar dir=inout}
 L 4 -140 110 -120 110 {}
 T {ivar} -115 104 0 0 0.2 0.2 {}
-B 5 -142.5 127.5 -137.5 132.5 {name=vdd dir=inout}
+B 5 -142.5 127.5 -137.5 132.5 {name=en0 dir=inout}
 L 4 -140 130 -120 130 {}
-T {vdd} -115 124 0 0 0.2 0.2 {}
-B 5 -142.5 147.5 -137.5 152.5 {name=vss dir=inout}
+T {en0} -115 124 0 0 0.2 0.2 {}
+B 5 -142.5 147.5 -137.5 152.5 {name=vdd dir=inout}
 L 4 -140 150 -120 150 {}
-T {vss} -115 144 0 0 0.2 0.2 {}
-T {@symname} -60 175 0 0 0.25 0.25 {}
+T {vdd} -115 144 0 0 0.2 0.2 {}
+B 5 -142.5 167.5 -137.5 172.5 {name=vss dir=inout}
+L 4 -140 170 -120 170 {}
+T {vss} -115 164 0 0 0.2 0.2 {}
+T {@symname} -60 195 0 0 0.25 0.25 {}
 T {@name} -60 -30 0 0 0.25 0.25 {}

@@ -74,13 +74,11 @@ set device_table {
     var_bias_mim       cap_cmim       {w 30   l 30}             1
     var_line_source    sg13_lv_pmos   {w 48   l 1    ng 12}     1
     var_line_res       rppd           {w 0.5  l 60}             10
-    var_filter_a       sg13_lv_pmos   {w 0.15 l 20   ng 1}      1
-    var_filter_b       sg13_lv_pmos   {w 0.15 l 20   ng 1}      1
+    var_filter_res     rhigh          {w 0.5  l 1360}           40
     var_bypass_p       sg13_lv_pmos   {w 8    l 0.13 ng 2}      1
     var_bypass_n       sg13_lv_nmos   {w 4    l 0.13 ng 1}      1
     var_filter_mim     cap_cmim       {w 60   l 60}             1
-    var_sink_filter_a  sg13_lv_nmos   {w 0.15 l 20   ng 1}      1
-    var_sink_filter_b  sg13_lv_nmos   {w 0.15 l 20   ng 1}      1
+    var_sink_res       rhigh          {w 0.5  l 1360}           40
     var_bypass_sink    sg13_lv_nmos   {w 2    l 0.13 ng 1}      1
     var_sink_mim       cap_cmim       {w 60   l 60}             1
     var_en_p           sg13_lv_pmos   {w 1    l 0.13 ng 1}      1
@@ -1015,12 +1013,8 @@ set var_lower_nets {mode mode_b ivar vpark nref vfilt nsink vdd vss}
 # joined to the first row's by Metal3 links left of the varactors
 set filter_entries {
     {var_line_source    vdd       vline     ivar      vdd}
-    {var_filter_a       vline     vmid      vss       vline}
-    {var_filter_b       vmid      vfilt     vss       vline}
     {var_bypass_p       vline     vfilt     byp_b     vline}
     {var_bypass_n       vline     vfilt     byp       vss}
-    {var_sink_filter_a  nref      nsmid     vpark     vss}
-    {var_sink_filter_b  nsmid     nsink     vpark     vss}
     {var_bypass_sink    nref      nsink     byp       vss}
     {var_en_p           en0_b     vdd       en0       vdd}
     {var_en_n           en0_b     vss       en0       vss}
@@ -1032,7 +1026,7 @@ set filter_entries {
     {var_bypass_buf_p   byp_b     vdd       byp       vdd}
     {var_bypass_buf_n   byp_b     vss       byp       vss}
 }
-set filter_upper_nets {vss vdd vline vmid vfilt nref nsmid nsink en0_b ramp byp byp_b}
+set filter_upper_nets {vss vdd vline vfilt nref nsink en0_b ramp byp byp_b}
 set filter_lower_nets {en0 en0_b ramp byp byp_b ivar vpark vline vfilt nsink nref vdd vss}
 set filter_bottom 133.5
 set var_bottom 90.5
@@ -1192,10 +1186,11 @@ proc draw_var {} {
     return [list $upper $lower $var_end [dict get $lower vss]]
 }
 
-# Second row: line reference, filters and start timer. The filter MIMs sit
-# above its upper channel on the vss track, each top plate tapped on its
-# right edge and taken down to its track clear of the row's risers. Nets
-# shared with the first row rise on Metal3 left of the varactors.
+# Second row: line reference, filter bypasses and start timer. The filter
+# MIMs sit above its upper channel on the vss track, each over its rhigh
+# chain, each top plate tapped on its right edge; taps and chain ends come
+# down to their tracks clear of the row's risers. Nets shared with the
+# first row rise on Metal3 left of the varactors.
 proc draw_filter_row {var_upper} {
     global filter_entries filter_upper_nets filter_lower_nets filter_bottom row_link_x
     set lower [channel $filter_lower_nets [expr {$filter_bottom + $::track_pitch * ([llength $filter_lower_nets] - 1)}]]
@@ -1216,33 +1211,50 @@ proc draw_filter_row {var_upper} {
             riser $x [expr {$y - 0.45}] $lower $net
         }
     }
-    set track_start [expr {min($link_end - 0.3, $row_link_x - 0.6 * 7)}]
-    tracks $upper $track_start [expr {$right + 36.0}]
-    tracks $lower $track_start [expr {$right + 36.0}]
     set row_risers $::riser_x
 
-    # Filter MIMs over the row, moved right until both taps clear the risers
+    # Filter MIMs and their resistor chains over the row, moved right until
+    # the taps and chain ends clear the risers
     set size [dict get [lindex [drawn var_filter_mim] 1] w]
     set half [expr {$size / 2.0 + 0.6}]
     set top_y [dict get $upper vss]
     set mim_y [expr {$top_y - 0.5 + $half}]
+    set chain_half [expr {[dict get [lindex [drawn var_filter_res] 1] l] / 2.0 + 0.28}]
+    set chain_y [expr {$top_y + 2.0 + $chain_half}]
+    set chain_width [expr {0.86 * ([pieces var_filter_res] - 1)}]
     set shift 0.0
-    for {set tries 0} {$tries < 40} {incr tries} {
+    for {set tries 0} {$tries < 80} {incr tries} {
         set xs [list [expr {-62.0 + $half + $shift}] [expr {-62.0 + 3.0 * $half + 4.0 + $shift}]]
         set ok 1
         foreach mim_x $xs {
-            if {![clear_of [expr {$mim_x + $half + 2.5}] $row_risers 0.7]} { set ok 0 }
+            set x0 [expr {$mim_x - $half + 4.0}]
+            foreach x [list [expr {$mim_x + $half + 2.5}] $x0 [expr {$x0 + $chain_width}]] {
+                if {![clear_of $x $row_risers 0.7]} { set ok 0 }
+            }
         }
         if {$ok} { break }
-        set shift [expr {$shift + 0.5}]
+        set shift [expr {$shift + 0.25}]
     }
-    foreach key {var_filter_mim var_sink_mim} net {vfilt nsink} mim_x $xs {
+    foreach key {var_filter_mim var_sink_mim} res {var_filter_res var_sink_res} nets {{vline vfilt} {nref nsink}} mim_x $xs {
         place [device $key] $mim_x $mim_y
         lassign [top_plate_tap $mim_x $mim_y $size 1] x y
         lassign [stair $x $y 5 3 0.6] x y
-        riser $x $y $upper $net
+        riser $x $y $upper [lindex $nets 1]
         via via4 [expr {$mim_x - $half + 1.0}] $top_y 0.22
+        set chain [resistor_chain $res [expr {$mim_x - $half + 4.0}] $chain_y 0.86]
+        foreach end $chain net $nets {
+            lassign $end x y
+            via via1 $x $y 0.22
+            rect metal2 [expr {$x - 0.12}] [expr {$y - 0.45}] [expr {$x + 0.12}] $y
+            via via2 $x [expr {$y - 0.45}] 0.22
+            riser $x [expr {$y - 0.45}] $upper $net
+        }
     }
+
+    set track_start [expr {min($link_end - 0.3, $row_link_x - 0.6 * 7)}]
+    set track_end [expr {max($right + 36.0, [lindex $xs end] + $half + 4.0)}]
+    tracks $upper $track_start $track_end
+    tracks $lower $track_start $track_end
 
     # Links to the first row's upper channel
     set k 0

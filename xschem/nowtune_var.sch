@@ -298,36 +298,21 @@ N 2080 -300 2280 -300 {}
 C {lab_pin.sym} 2080 -300 0 0 {name=l110 lab=vline}
 T {3 x RPARK in parallel: vline equals vpark,} 2040 -120 0 0 0.18 0.18 {layer=4}
 T {and fills the filter 3 times faster} 2040 -100 0 0 0.18 0.18 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MFILT_A
-l=20u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=MFILT_B
-l=20u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-N 2280 -300 2280 -360 {}
-N 2280 -360 2420 -360 {}
-N 2420 -360 2420 -330 {}
-N 2420 -270 2500 -270 {}
-C {lab_pin.sym} 2500 -270 0 1 {name=l111 lab=vmid}
-N 2500 -270 2500 -360 {}
-N 2500 -360 2620 -360 {}
-N 2620 -360 2620 -330 {}
-C {lab_pin.sym} 2380 -300 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 2580 -300 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 2420 -300 0 1 {name=l114 lab=vline}
-C {lab_pin.sym} 2620 -300 0 1 {name=l115 lab=vline}
-N 2620 -270 2700 -270 {}
-C {lab_pin.sym} 2700 -270 0 1 {name=l116 lab=vfilt}
-T {filter: two 0.15u/20u PMOS, gates at vss, wells on vline} 2320 -420 0 0 0.18 0.18 {layer=4}
-T {so no junction leaks into vfilt; several Mohm} 2320 -400 0 0 0.18 0.18 {layer=4}
+C {sg13g2_pr/rhigh.sym} 2500 -360 0 0 {name=RFILT
+w=0.5u
+l=1360u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {3.7 Mohm rhigh: no junction on vfilt} 2520 -420 0 0 0.18 0.18 {layer=4}
+N 2280 -300 2280 -440 {}
+N 2280 -440 2500 -440 {}
+N 2500 -440 2500 -390 {}
+N 2500 -330 2500 -270 {}
+N 2500 -270 2700 -270 {}
+C {lab_pin.sym} 2700 -270 0 1 {name=l111 lab=vfilt}
 C {sg13g2_pr/cap_cmim.sym} 2700 -150 0 0 {name=CFILT
 model=cap_cmim
 w=60u
@@ -357,10 +342,10 @@ N 2520 -50 2620 -50 {}
 N 2520 90 2620 90 {}
 N 2620 90 2620 -200 {}
 N 2620 -200 2700 -200 {}
-C {lab_pin.sym} 2480 -80 0 0 {name=l117 lab=byp_b}
-C {lab_pin.sym} 2480 60 0 0 {name=l118 lab=byp}
-C {lab_pin.sym} 2520 -80 0 1 {name=l119 lab=vline}
-C {lab_pin.sym} 2520 60 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 2480 -80 0 0 {name=l112 lab=byp_b}
+C {lab_pin.sym} 2480 60 0 0 {name=l113 lab=byp}
+C {lab_pin.sym} 2520 -80 0 1 {name=l114 lab=vline}
+C {lab_pin.sym} 2520 60 0 1 {name=l115 lab=vss}
 N 2280 -110 2280 30 {}
 N 2280 30 2520 30 {}
 T {bypass while the timer runs after en0} 2300 130 0 0 0.18 0.18 {layer=4}
@@ -374,12 +359,12 @@ spiceprefix=X}
 T {follower: 2 x the first release at its density,} 2940 -330 0 0 0.18 0.18 {layer=4}
 T {so park minus vbias is unchanged; 160 uA} 2940 -310 0 0 0.18 0.18 {layer=4}
 N 2920 -330 2920 -600 {}
-C {lab_pin.sym} 2920 -300 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 2920 -300 0 1 {name=l116 lab=vss}
 N 2700 -270 2860 -270 {}
 N 2860 -270 2860 -300 {}
 N 2860 -300 2880 -300 {}
 N 2920 -270 2920 -100 {}
-C {lab_pin.sym} 2920 -100 0 1 {name=l122 lab=vbias}
+C {lab_pin.sym} 2920 -100 0 1 {name=l117 lab=vbias}
 C {sg13g2_pr/cap_cmim.sym} 3000 -40 0 0 {name=CBIAS
 model=cap_cmim
 w=30u
@@ -389,7 +374,7 @@ spiceprefix=X}
 T {bias filter} 3020 0 0 0 0.18 0.18 {layer=4}
 N 2920 -100 3000 -100 {}
 N 3000 -100 3000 -70 {}
-C {lab_pin.sym} 3000 -10 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 3000 -10 0 1 {name=l118 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 200 0 0 {name=MSINK_REP
 l=1u
 w=160u
@@ -401,11 +386,11 @@ T {constant 160 uA sink, weakly inverted} 2940 230 0 0 0.18 0.18 {layer=4}
 T {for 0.15 V of headroom at ss_cold} 2940 250 0 0 0.18 0.18 {layer=4}
 N 2920 -100 2920 170 {}
 N 2920 230 2920 300 {}
-C {lab_pin.sym} 2920 300 0 1 {name=l124 lab=vss}
-C {lab_pin.sym} 2920 200 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 2920 300 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2920 200 0 1 {name=l120 lab=vss}
 N 2880 200 2840 200 {}
 N 2840 200 2840 330 {}
-C {lab_pin.sym} 2840 200 0 0 {name=l126 lab=nsink}
+C {lab_pin.sym} 2840 200 0 0 {name=l121 lab=nsink}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -520 0 0 {name=MFEED
 l=1u
 w=64u
@@ -415,8 +400,8 @@ model=sg13_lv_pmos
 spiceprefix=X}
 T {80 uA to the sink reference} 3440 -480 0 0 0.18 0.18 {layer=4}
 N 3420 -550 3420 -600 {}
-C {lab_pin.sym} 3420 -520 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 3380 -520 0 0 {name=l128 lab=ivar}
+C {lab_pin.sym} 3420 -520 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 3380 -520 0 0 {name=l123 lab=ivar}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 200 0 0 {name=MSINK_REF
 l=1u
 w=80u
@@ -427,40 +412,26 @@ spiceprefix=X}
 T {80 uA reference, 1:2 to the sink} 3440 240 0 0 0.18 0.18 {layer=4}
 N 3420 -490 3420 170 {}
 N 3420 -200 3500 -200 {}
-C {lab_pin.sym} 3500 -200 0 1 {name=l129 lab=nref}
+C {lab_pin.sym} 3500 -200 0 1 {name=l124 lab=nref}
 N 3420 230 3420 600 {}
-C {lab_pin.sym} 3420 200 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 3420 200 0 1 {name=l125 lab=vss}
 N 3380 200 3340 200 {}
 N 3340 200 3340 120 {}
 N 3340 120 3420 120 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3250 360 0 1 {name=MSFILT_A
-l=20u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3050 360 0 1 {name=MSFILT_B
-l=20u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 3150 360 0 0 {name=RSFILT
+w=0.5u
+l=1360u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {sink gate filter: 3.7 Mohm rhigh} 3020 440 0 0 0.18 0.18 {layer=4}
 N 3340 200 3340 330 {}
-N 3340 330 3230 330 {}
-N 3230 390 3150 390 {}
-C {lab_pin.sym} 3150 390 0 0 {name=l131 lab=nsmid}
-N 3150 390 3150 330 {}
-N 3150 330 3030 330 {}
-N 3030 390 3000 390 {}
+N 3340 330 3150 330 {}
+N 3150 390 3000 390 {}
 N 3000 390 3000 330 {}
 N 3000 330 2840 330 {}
-C {lab_pin.sym} 3270 360 0 1 {name=l132 lab=vpark}
-C {lab_pin.sym} 3070 360 0 1 {name=l133 lab=vpark}
-C {lab_pin.sym} 3230 360 0 0 {name=l134 lab=vss}
-C {lab_pin.sym} 3030 360 0 0 {name=l135 lab=vss}
-T {filter of the sink gate: two 0.15u/20u NMOS, gates at vpark} 3020 430 0 0 0.18 0.18 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 2840 460 0 0 {name=CSINK
 model=cap_cmim
 w=60u
@@ -480,10 +451,10 @@ N 3340 330 3340 470 {}
 N 3340 470 3130 470 {}
 N 3130 530 3000 530 {}
 N 3000 530 3000 390 {}
-C {lab_pin.sym} 3170 500 0 1 {name=l136 lab=byp}
-C {lab_pin.sym} 3130 500 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 1400 800 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 1400 1300 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 3170 500 0 1 {name=l126 lab=byp}
+C {lab_pin.sym} 3130 500 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1400 800 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 1400 1300 0 0 {name=l129 lab=vss}
 N 1400 800 3000 800 {}
 N 1400 1300 3000 1300 {}
 T {start timer: bypass from en0 for about 1.4 us} 1500 720 0 0 0.18 0.18 {layer=4}
@@ -501,16 +472,16 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {iopin.sym} 1500 1040 0 1 {name=p139 lab=en0}
+C {iopin.sym} 1500 1040 0 1 {name=p129 lab=en0}
 N 1500 1040 1580 1040 {}
 N 1580 960 1580 1120 {}
 N 1620 930 1620 800 {}
 N 1620 1150 1620 1300 {}
-C {lab_pin.sym} 1620 960 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 1620 1120 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1620 960 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1620 1120 0 1 {name=l132 lab=vss}
 N 1620 990 1620 1090 {}
 N 1620 1040 1700 1040 {}
-C {lab_pin.sym} 1700 1040 0 1 {name=l143 lab=en0_b}
+C {lab_pin.sym} 1700 1040 0 1 {name=l133 lab=en0_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1120 0 0 {name=MRESET
 l=0.13u
 w=1u
@@ -521,7 +492,7 @@ spiceprefix=X}
 N 1700 1040 1700 1120 {}
 N 1700 1120 1880 1120 {}
 N 1920 1150 1920 1300 {}
-C {lab_pin.sym} 1920 1120 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1920 1120 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 900 0 0 {name=MRAMP
 l=4u
 w=1u
@@ -531,11 +502,11 @@ model=sg13_lv_pmos
 spiceprefix=X}
 T {about 0.3 uA from ivar} 1940 870 0 0 0.18 0.18 {layer=4}
 N 1920 870 1920 800 {}
-C {lab_pin.sym} 1920 900 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 1880 900 0 0 {name=l146 lab=ivar}
+C {lab_pin.sym} 1920 900 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 1880 900 0 0 {name=l136 lab=ivar}
 N 1920 930 1920 1090 {}
 N 1920 1000 1980 1000 {}
-C {lab_pin.sym} 1980 1000 0 1 {name=l147 lab=ramp}
+C {lab_pin.sym} 1980 1000 0 1 {name=l137 lab=ramp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1020 0 0 {name=MCRAMP
 l=5u
 w=15u
@@ -546,9 +517,9 @@ spiceprefix=X}
 T {ramp capacitor, gate on ramp} 2140 1060 0 0 0.18 0.18 {layer=4}
 N 1920 1020 2080 1020 {}
 N 2120 990 2120 800 {}
-C {lab_pin.sym} 2120 1020 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 2120 1020 0 1 {name=l138 lab=vdd}
 N 2120 1050 2120 1100 {}
-C {lab_pin.sym} 2120 1100 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 2120 1100 0 1 {name=l139 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 960 0 0 {name=MTI_P
 l=0.5u
 w=1u
@@ -568,8 +539,8 @@ N 1920 1070 2380 1070 {}
 N 2380 960 2380 1120 {}
 N 2420 930 2420 800 {}
 N 2420 1150 2420 1300 {}
-C {lab_pin.sym} 2420 960 0 1 {name=l150 lab=vdd}
-C {lab_pin.sym} 2420 1120 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 2420 960 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} 2420 1120 0 1 {name=l141 lab=vss}
 N 2420 990 2420 1090 {}
 N 2420 1040 2500 1040 {}
 N 2500 1040 2580 1040 {}
@@ -590,9 +561,9 @@ spiceprefix=X}
 N 2580 960 2580 1120 {}
 N 2620 930 2620 800 {}
 N 2620 1150 2620 1300 {}
-C {lab_pin.sym} 2620 960 0 1 {name=l152 lab=vdd}
-C {lab_pin.sym} 2620 1120 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 2620 960 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 2620 1120 0 1 {name=l143 lab=vss}
 N 2620 990 2620 1090 {}
 N 2620 1040 2720 1040 {}
-C {lab_pin.sym} 2720 1040 0 1 {name=l154 lab=byp_b}
-C {lab_pin.sym} 2500 1040 0 1 {name=l155 lab=byp}
+C {lab_pin.sym} 2720 1040 0 1 {name=l144 lab=byp_b}
+C {lab_pin.sym} 2500 1040 0 1 {name=l145 lab=byp}

@@ -436,8 +436,8 @@ with ivar from a kit mirror).
 
 Leaf runs of the block (the tank nodes held at 0.68 V through 1 ohm, ivar
 from a kit NMOS mirror, en0 stepped at 0.1 us, build-only decks) gave the
-start below. One waveform was read at tt: byp falls at 1.42 us, after which
-vfilt stays within 0.4 mV of vline and vbias moves by 0.04 mV up to 6 us.
+start below. The figures were read by measurements at fixed times (byp falls at 1.42 us
+at tt), not from a plotted waveform.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -455,10 +455,28 @@ the 2 mV that the plan asks. A cascode on MREP's drain cut the leakage little
 and moved vbias by 13 mV through MREP's lower drain voltage, so it was
 dropped.
 
-The kvco bench (handover_reach, half_window, slope_sign, forward_max_v) was
-started on the same extraction at tt, ss_cold and ff_hot; its figures are
-in section 10.4. Coverage, overlap, startup, supply and the model rows were
-not run on this design.
+The rows below were run on the same extraction of a4535b4 (runs of
+2026-12-23). Coverage, overlap and the model rows were not run on this
+design, nor startup and supply at the other corners.
+
+| row or figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| handover_reach (MHz, at least 0) | 1.489 | 0.488 | 0.465 |
+| half_window (MHz, at least 0) | 5.521 | 6.651 | 3.832 |
+| slope_sign (changes) | 0 | 0 | 0 |
+| kvco_ratio | 0.444 | 0.436 | 0.443 |
+| device_voltage (V) | 1.270 | 1.326 | 1.329 |
+| forward_max_v, varactor junctions (V) | 0.197 | 0.293 | 0.306 |
+| startup, worst of four cases (ns) | | 51.50 | |
+| supply_current (mA) and off current (uA) | 6.369 and 0.111 | | |
+
+The hand-over margin at ss_cold rose from 0.22 to 0.49 MHz, and half_window
+at ff_hot fell from 4.08 to 3.83 MHz. The junction troughs are unchanged
+(0.31 V forward at ff_hot).
+
+The start figures of the table before come from the leaf with the filter
+resistors as PMOS devices (0.15u/20u, a build before the rhigh chains); the
+timer and bypass are the same, and the start was not run again with rhigh.
 
 ### 10.3 Failures and Fixes
 

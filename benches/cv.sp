@@ -22,7 +22,7 @@ vmode mode_s  0 {vdd}
 rtun  vtune_s vtune 1k
 rmode mode_s  mode  1k
 
-xvar tp tn vtune mode vpark ivar vdd 0 nowtune_var
+xvar tp tn vtune mode vpark ivar vdd vdd 0 nowtune_var
 
 .option method=gear reltol=1e-4 num_threads=1
 .save i(vp) vpark xvar.vbias

@@ -740,6 +740,25 @@ The failures below were met while the bench was built.
 | A control-language print of a bank unit's node failed to parse (v(xdut.xcore.xbank.xunit5[31].sp)). | The control language reads the brackets of a bus instance as an index. | Every node is read through a noiseless B-source copy, whose expression accepts the names. |
 | Nine transient points cost about 10 to 11 reference points a corner. | The switch gates had an injection point of their own. | The gates are taken through the .ac gain (section 12.1). |
 
+### 12.6 After the Quiet Bias and the Footed Tails
+
+With the varactor's bias filtered ahead of its follower (section 10) and the
+tails on a filtered gate (section 13), the bench reads as below (record
+`phase_noise_after.csv`, the circuits of 40fdb79, extracted core, runs of
+2026-12-23). The record before the change is `phase_noise_before.csv`.
+
+| figure (dBc/Hz at 1 MHz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| FM total, wide / narrow, before | -102.9 / -111.7 | -102.0 / -111.5 | -102.9 / -111.4 |
+| FM total, wide / narrow, after | -124.0 / -124.8 | -125.9 / -126.6 | -122.1 / -122.9 |
+| estimate, worse mode, after | -122.9 | -124.6 | -121.0 |
+
+The own row `fm_total` (at most -122 in both modes) is met by 0.14 dB at
+ff_hot in wide mode. The largest terms there are ct (-125.6, the cross
+pair's own flicker, section 13), vbias (-128.0) and sd_p and sd_n (-131.4
+each). A further cut needs a longer or wider cross pair, which moves the
+tank's capacitance and the band.
+
 ## 13 Noise of the Tail
 
 Both tails and the four bias sinks take their gate from one node, gate_tail,

@@ -363,14 +363,18 @@ followed and the row, bench or record that covers it.
        at low offsets. vbias alone carries about 106 nV/rtHz at 1 MHz and
        sets the estimate near -102 dBc/Hz in wide mode.
      - figure untrue
-     - The bench now lists its nodes from the simulated netlist and adds
-       each node's FM through one .noise of their weighted sum; it reads
-       -102.0 to -102.9 dBc/Hz (wide) at the three corners. The quiet bias
-       was drawn on the schematic only and missed the hand-over row, so it
-       is not in the macro.
-     - ``phase_noise`` (stretch, missed); ``fm_total``, ``tail_noise`` and
-       ``vpark_drive`` in ``signoff/pending``; design notes, sections 10,
-       12 and 13
+     - The bench lists its nodes from the simulated netlist and adds each
+       node's FM through one .noise of their weighted sum. vbias now
+       follows a filtered copy of the park level (3.7 Mohm and 5.4 pF ahead
+       of the follower, bypassed for about 1.4 us after en0), the channel
+       feeds are 1.25 kohm and the mode switches about 1 kohm at ss_cold;
+       the tails share a filtered gate and are switched by source footers,
+       with a bypass timed from each enable edge. The FM total moved from
+       -102.0 to -102.9 dBc/Hz (wide) to -122.1 to -125.9. vpark itself is
+       still the 31 kohm reference.
+     - ``phase_noise``; ``fm_total``; records ``phase_noise_before.csv``
+       and ``phase_noise_after.csv``; ``vpark_drive`` in
+       ``signoff/pending``; design notes, sections 10, 12 and 13
    * - DM2
      - The code step was benched 20 ns after the operating point, while the
        line reference was still sagging, so the 28-cycle wait was unproven.
@@ -391,8 +395,9 @@ followed and the row, bench or record that covers it.
      - reliability
      - The check now reads the forward bias of every source and drain
        against its bulk (``forward_max_v``): 0.30 V on the varactor and
-       0.18 V on the mode switch's PMOS at vtune 1.2 V, ss_cold. The bias
-       that would cure it is not in the macro.
+       0.18 V on the mode switch's PMOS at vtune 1.2 V, ss_cold. The quiet
+       bias kept vbias's level, so the troughs did not move (0.28 V at
+       ss_cold); the bias that would cure it is not in the macro.
      - ``kvco`` bench's ``forward_max_v``; ``junction_forward`` in
        ``signoff/pending``
    * - DM5
@@ -405,11 +410,14 @@ followed and the row, bench or record that covers it.
      - 30 ns frequency points read high at every corner (0.174 % at tt,
        code 25, 0.6 V), largest where the varactor is steepest.
      - figures biased
-     - The line reference no longer sags; the varactor's channel bias still
-       settles within the point. ``make length`` now runs codes 0, 25 and
-       63 at 0.3, 0.6 and 0.9 V in both modes; it read +0.1705 % at tt,
-       code 25, 0.6 V before the follower and was not run after it.
-     - ``point_length`` in ``signoff/pending``
+     - The line reference no longer moves with the swing. ``make
+       node-settle`` shows that the start lifts ct, which displaces the
+       channel and the wide gates at 10 ns, and every node is back within
+       about 100 ns. ``make length`` runs codes 0, 25 and 63 at 0.3, 0.6
+       and 0.9 V in both modes (design notes, section 3).
+     - ``point_length`` in ``signoff/pending``; records
+       ``node_settle_tt.csv``, ``node_settle_ss_cold.csv`` and
+       ``point_length_tt.csv``
 
 7 Review of the Corrected Plan (Second Release)
 ===============================================
@@ -431,17 +439,21 @@ leaf runs. Each finding is listed below with its state.
        current (93 nA per side at ff_hot, vtune 1.2 V); the channel feeds
        and the follower set a floor of -125.2 dBc/Hz at tt.
      - blocks the noise fix as planned
-     - The schematic redesign filters ahead of its drivers, on their gates.
-       Not in the macro (design notes, section 10).
-     - ``phase_noise`` prints the sd_p and sd_n terms (-107.2 dBc/Hz each
-       at ss_cold)
+     - The filter is ahead of the follower, on its gate, and the follower
+       is twice as wide at 160 uA with a constant-current sink, so the park
+       level minus vbias holds and handover_reach at ss_cold rose from 0.22
+       to 0.50 MHz (design notes, section 10).
+     - ``phase_noise`` prints the sd_p and sd_n terms (-131.4 dBc/Hz each
+       at ff_hot, the worst corner)
    * - RR2
      - Filtering the tail gate, ct or vtune stops the oscillator or the
        loop.
      - breaks startup
-     - No filter on them in the macro. A tail filter with a timed bypass
-       was tried on the leaf three ways; none starts cleanly yet.
-     - ``startup``; design notes, section 13
+     - ct and vtune are not filtered. The tail gate is filtered at all
+       times, and the legs switch at their sources; a bypass timed from
+       every edge of en0 and en1 refills the filter from the diode. Start-up
+       reads 13.6 to 32.7 ns at ss_cold on the extracted core.
+     - ``startup``; ``benches/tail_step.sp``; design notes, section 13
    * - RR3
      - Block runs of the model would count the pair twice.
      - breaks model_match

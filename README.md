@@ -28,7 +28,7 @@ The coil and the blocks right of the tank are outside the drawn core.
       │   coil: 2 nH, Q 22 (model)   centre tap ct ──► tail (2 legs) ── vss
       └──► buf: PMOS source followers ──► lo_p, lo_n
                  └──► div4: CML ÷2 ÷2, CML to CMOS ──► fdiv ──► bandsel ──► band[5:0]
- ibias (50 uA) ──► mirrors for tail, buf, div4 and the varactor bias ──► vpark
+ ibias (50 uA) ──► filtered mirror for tail, buf, div4 and the varactor's filtered bias ──► vpark
  clk_ref (50 MHz), rst_n, start, measure, short_win, target ──► bandsel
 ```
 
@@ -112,10 +112,12 @@ notes, section 12). ibias reaches the macro through a kit PMOS mirror in
 that bench, so it carries a real mirror's noise. The estimate leaves out
 flicker up-conversion, the tail's noise folded from twice the carrier, the
 pair's cyclostationary gain and the varactor's large-signal averaging of the
-noise. The varactor's bias (vbias, vpark, ivar) sets it near -102 dBc/Hz in
-wide mode, so the stretch row is missed; the figure before this bench, the
-tank's term alone (-127.7 to -130.8 dBc/Hz), left those nodes out. The
-before record is `doc/records/phase_noise_before.csv`.
+noise. Before the varactor's bias was filtered and the tails were footed,
+the bias (vbias, vpark, ivar) set the estimate near -102 dBc/Hz in wide
+mode (record `doc/records/phase_noise_before.csv`); the records after the
+change are `doc/records/phase_noise_after.csv` and the figures of the table
+above. The largest terms left are ct, from the cross pair's own flicker, and
+vbias.
 
 The supply pushing that `make check` printed from the same run (coverage
 runs at 1.14 and 1.26 V) is listed below, least and largest over tt, ss_cold
@@ -155,8 +157,11 @@ The macro's ports are listed below.
 | lo_p, lo_n | output | buffered oscillator, 100 fF load per side |
 | fdiv | output | oscillator frequency divided by 4, CMOS |
 
-In narrow mode the wide varactor segment is parked on vpark, so a lock made
-in wide mode with vtune at vpark keeps its frequency when the mode changes.
+In narrow mode the wide varactor segment is parked on the park line, a
+filtered copy of the park level from the same mirror as vpark, so a lock made
+in wide mode with vtune at vpark keeps its frequency when the mode changes
+(the hand-over rows allow for the two levels' offset, up to 11 mV in narrow
+mode at ff_hot, design notes, section 10).
 vpark has a source resistance of about 31 kohm, so the loop filter must
 settle to it within the wait after start, or be driven through a buffer: a
 filter of up to about 10 pF comes within 2 mV in the 2.56 us wait at every

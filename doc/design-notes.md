@@ -120,6 +120,23 @@ line reference. The reference is now a 7 kohm divider, but it still sags
 over about 700 ns once the tank swings (section 4), so `make length` was not
 run again and the item stays open in the pending list.
 
+`make length` now runs codes 0, 25 and 63 at Vtune 0.3, 0.6 and 0.9 V in
+both modes, each point a run of 200 ns on the extracted core, and compares
+10 to 30 ns with 50 to 200 ns (record `point_length_tt.csv`). The largest
+differences at tt are listed below.
+
+| circuit | largest difference | where |
+|---|---|---|
+| line reference as a PMOS follower, first varactor bias (c305d5f) | +0.1664 % | code 25, Vtune 0.6 V, narrow mode |
+| quiet varactor bias, 1.25 kohm feeds, 1 kohm mode switches (the circuits of 40fdb79) | +0.0583 % | code 25, Vtune 0.6 V, narrow mode |
+
+Every point reads high, most at Vtune 0.6 V in both modes (0.051 to
+0.058 %), where the wide segment is steepest, and least in wide mode at
+0.3 and 0.9 V (0.001 to 0.014 %). The start lifts ct by 70 mV at tt and
+displaces the channel and the wide gates, which the lower feed and switch
+resistances now return faster (section 11). The limit of 0.05 % is still
+missed, and ss_cold was not run on the second circuit.
+
 A waveform of code 63 at 0 V (coverage, tt, -40 C, 1.14 V) was read behind
 the figure: the differential swing is 1.47 Vpp at 3 ns and 1.50 Vpp at 9 ns,
 then falls slowly to 1.485 Vpp at 30 ns, and the frequency over 10 to 20 ns

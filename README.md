@@ -209,6 +209,8 @@ macro is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make backcalc` | fits 1/f^2 against code at tt and compares the layout's part of the fixed capacitance with Magic's, in `doc/records/backcalc_tt.csv` |
 | `make vpark-settle CORNER=tt` | a loop filter of 10, 47 and 100 pF switched onto vpark from either rail: time to within 2 mV, in `doc/records/vpark_settle_tt.csv` |
 | `make length CORNER=tt` | a 30 ns frequency point against a settled one at codes 0, 25 and 63, Vtune 0.3, 0.6 and 0.9 V, both modes, recorded in `doc/records/point_length_CORNER.csv` (`JOBS=2` cores) |
+| `make node-settle CORNER=tt` | the tank's bias nodes over 1 us from the operating point, as means over 8 carrier cycles, in `doc/records/node_settle_CORNER.csv` |
+| `signoff sim sweeps/sweeps.toml tail_step --corner tt` | the tail's current through enable steps on the pair's leaf (`tail_noise` gives its current noise at 1 MHz) |
 | `make codestep-sequence` | the code step after the 2.56 us start wait at ss_cold against a held code, and CI's shortened sequence, in `doc/records` |
 | `make crossings` | each block's shortest bench where the ranges cross (fast and hot at low supply, passives against transistors) |
 | `make pushing` | supply pushing from the coverage runs of the last sign-off |

@@ -36,11 +36,11 @@ The coil and the blocks right of the tank are outside the drawn core.
 
 The table below holds every row of the specification and the project's own
 rows, with the figure and the corner at which it is worst. The figures come
-from the `.ci/run` of 2026-12-23 on a clean clone of a0134bf, the core with
-the line reference's follower (its 34 rows of `signoff/nowtune.toml` passed,
-the stretch row missed, and `signoff/nowtune_core.toml` was OPEN on the
-core's area alone). The time table of section 5 is from the run of de9e2a2
-and was not redone on this circuit. The column
+from the `.ci/run` of 2026-12-23 on a clean clone of 85dc588, the core with
+the varactor's filtered bias and the footed tails (its 35 rows of
+`signoff/nowtune.toml` passed with SIGNOFF PASS, the stretch row met, and
+`signoff/nowtune_core.toml` was OPEN on the core's area alone). The time
+table of section 5 is from the same run. The column
 "circuit" says what each figure comes from: "extracted core" is Magic's
 extraction of the drawn core (fingers and resistor segments merged, design
 notes section 5) with the coil, buffer and prescaler as schematics with
@@ -54,19 +54,19 @@ temperatures, supplies and mismatch samples that the row names.
 
 | row | result | circuit | figure |
 |---|---|---|---|
-| coverage_low | met | extracted core | 1.4244 GHz (at most 1.472) at ff_hot, -40 C, 1.14 V; 12 values from 1.324 to 1.4244 |
-| coverage_high | met | extracted core | 1.7519 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.7519 to 1.8379 |
-| overlap | met | extracted core | 88.19 % (at least 30) at ss_cold sample 2; 12 values from 88.19 to 89.24 |
-| kvco_ratio | met | extracted core | 0.444 (0.25 to 0.5) at tt; 0.433 to 0.444 |
-| prescaler_swing | met | extracted core | 774.7 mVpp (at least 300) at ff_hot; 774.7 to 843.6 |
+| coverage_low | met | extracted core | 1.4257 GHz (at most 1.472) at ff_hot, 110 C, 1.14 V; 12 values from 1.3238 to 1.4257 |
+| coverage_high | met | extracted core | 1.7532 GHz (at least 1.704) at ss_cold, 110 C, 1.26 V; 12 values from 1.7532 to 1.8412 |
+| overlap | met | extracted core | 87.91 % (at least 30) at ff_hot sample 1; 12 values from 87.91 to 89.14 |
+| kvco_ratio | met | extracted core | 0.446 (0.25 to 0.5) at ff_hot; 0.436 to 0.446 |
+| prescaler_swing | met | extracted core | 759.5 mVpp (at least 300) at ff_hot; 759.5 to 831.0 |
 | prescaler_divides | met | extracted core | 4 whole input cycles in every output period, every corner and mismatch sample (15 runs) |
-| startup | met | extracted core | 50.65 ns (at most 200) at ss_cold, en = 11, code 63; 31.0 to 50.6 ns over the four cases |
-| extract_match | met | extracted core | 2.32 % (at most 3) at ss_cold; 2.08 to 2.32 %; the extraction against the schematic with the wire loads estimated before layout |
-| supply_current | met | extracted core | 6.23 mA (at most 8) at tt |
+| startup | met | extracted core | 32.67 ns (at most 200) at ss_cold, en = 01, code 63; 13.6 to 32.7 ns over the four cases |
+| extract_match | met | extracted core | 2.40 % (at most 3) at ss_cold; 2.14 to 2.40 %; the extraction against the schematic with the wire loads estimated before layout |
+| supply_current | met | extracted core | 6.32 mA (at most 8) at tt |
 | count_tt | met | extracted core | 0.84 counts (at most 1) at tt |
-| count | met | extracted core | 0.84 counts at tt; 0.11 to 0.84 over the three corners |
+| count | met | extracted core | 0.84 counts at tt; 0.13 to 0.84 over the three corners |
 | model_match | met | model | 0.036 % (at most 1) at tt; 0.034 to 0.036 % at codes 0, 32 and 63, which the fit does not use |
-| model_overlap | met | model | 87.35 % (at least 30) at ss_cold over all 63 pairs; 87.35 to 90.03 % |
+| model_overlap | met | model | 88.33 % (at least 30) at ss_cold over all 63 pairs; 88.33 to 89.72 % |
 | bandsel_window | met | model | 128 reference cycles |
 | bandsel_misses | met | model | 0 targets (at most 0) at every corner |
 | bandsel_targets | met | model | 221 targets, 1.48 to 1.70 GHz in 1 MHz steps |
@@ -77,28 +77,28 @@ temperatures, supplies and mismatch samples that the row names.
 | flow_setup_slack | met | routed | 0.047 ns (at least 0), slow and fast corners, 5 % derate |
 | flow_hold_slack | met | routed | 0.122 ns (at least 0) |
 | flow_derate | met | routed | 5 % |
-| phase_noise (stretch) | not met | extracted core | -101.96 dBc/Hz (at most -110) at ss_cold, wide mode; -102.91 to -101.96; an estimate that counts every frequency-modulating node (below), in `signoff/pending` |
-| device_voltage (own) | met | extracted core | 1.330 V (at most 1.5) at ss_cold; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
-| handover_reach (own) | met | extracted core | 0.22 MHz (at least 0) at ss_cold; 0.22 to 1.11 MHz |
-| half_window (own) | met | extracted core | 4.08 MHz (at least 0) at ff_hot; 4.08 to 6.70 MHz |
+| phase_noise (stretch) | met | extracted core | -121.0 dBc/Hz (at most -110) at ff_hot, wide mode; -124.6 to -121.0; an estimate that counts every frequency-modulating node (below) |
+| device_voltage (own) | met | extracted core | 1.330 V (at most 1.5) at ff_hot; codes 0 and 63, Vtune 0 and 1.2 V, both modes, every corner |
+| handover_reach (own) | met | extracted core | 0.50 MHz (at least 0) at ss_cold; 0.50 to 1.55 MHz |
+| half_window (own) | met | extracted core | 3.96 MHz (at least 0) at ff_hot; 3.96 to 6.83 MHz |
 | slope_sign (own) | met | extracted core | 0 sign changes at codes 0, 32 and 63, every corner |
 | count_window (own) | met | extracted core | 16 reference cycles at every corner |
-| off_current_tt (own) | met | extracted core | 0.097 uA (at most 1) at tt |
-| off_current (own) | met | extracted core | 6.86 uA (at most 10) at ff_hot |
-| code_step (own) | met | extracted core | 0.016 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16, 40 ns after the operating point, against a run held at code 16 (design notes, section 11) |
+| off_current_tt (own) | met | extracted core | 0.071 uA (at most 1) at tt |
+| off_current (own) | met | extracted core | 3.47 uA (at most 10) at ff_hot |
+| code_step (own) | met | extracted core | 0.004 counts (at most 0.25) at ss_cold, 28 cycles after the step from code 32 to 16, 40 ns after the operating point, against a run held at code 16 (design notes, section 11) |
 | flow_crossings (own) | met | routed | 0 register inputs fed across clock domains outside the synchronisers |
-| model_half_window (own) | met | model | 3.18 MHz (at least 0) at ss_cold over every code; 3.18 to 5.86 MHz |
-| model_handover (own) | met | model | 0.063 MHz (at least 0) at ss_cold, code 63, over every code; 0.063 to 1.39 MHz (design notes, section 8) |
-| core_area (own, core) | not met | drawn core | 46,404 um2 (at most 22,500), in `signoff/pending` |
-| fm_total (own, not built) | not met | extracted core | -102.0 dBc/Hz wide and -111.5 narrow at ss_cold (at most -122 in both modes), from the phase_noise bench; in `signoff/pending` with the tail and the vpark drive |
-| junction_forward (own, not built) | not met | extracted core | 0.30 V forward on the varactor's source and drain at ss_cold, code 0, Vtune 0 (kvco bench's forward_max_v), against troughs above -0.1 V; in `signoff/pending` |
-| tank_balance (own, core) | met | drawn core | 0.37 % (at most 5) between the wiring capacitance of tp and tn |
+| model_half_window (own) | met | model | 4.77 MHz (at least 0) at ff_hot over every code; 4.77 to 6.04 MHz |
+| model_handover (own) | met | model | 0.285 MHz (at least 0) at ff_hot over every code; 0.285 to 0.922 MHz (design notes, section 8) |
+| core_area (own, core) | not met | drawn core | 86,238 um2 (at most 22,500) with the bias filters drawn beside the array, in `signoff/pending` |
+| fm_total (own) | met | extracted core | -122.14 dBc/Hz (at most -122 in both modes) at ff_hot, wide mode; -125.9 to -122.1 from the phase_noise bench |
+| junction_forward (own, not built) | not met | extracted core | 0.28 V forward on the varactor's source and drain at ss_cold, code 0, Vtune 0 (kvco bench's forward_max_v, a run outside CI), against troughs above -0.1 V; in `signoff/pending` |
+| tank_balance (own, core) | met | drawn core | 1.23 % (at most 5) between the wiring capacitance of tp and tn |
 
 DRC (the kit's KLayout deck) and LVS (Magic and Netgen) of the drawn core
 pass in the same run, and the four planted faults are caught: the layout
 fault (the bank unit's switch straps started at the wrong end, so every
 switch is left off its top plates) by LVS of the core, the buffer's sizing
-fault by `supply_current` (8.91 mA), the bank fault (the bit-4 switches'
+fault by `supply_current` (9.15 mA), the bank fault (the bit-4 switches'
 gates drawn from their own bias line instead of b4, so bit 4 never turns on)
 by `model_match` (39.9 % at ss_cold), and the logic fault (the nearer-code
 decision comparing the wrong count) by `logic_failures` (16).
@@ -232,37 +232,38 @@ Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under
 ## 5 CI Time
 
 The time of each bench in the `.ci/run` of 2026-12-23 on a clean clone of
-de9e2a2 is listed below (`make runtime` on that run's folder). That run had
-the machine's 8 cores, with one ngspice thread per run, and took 27.7 min
-wall and 142.6 CPU-minutes in all (user and system time of the whole run,
-installs, builds, tests and faults included), inside the plan's budget of
-150; the run of a526e16 before it took 147.1. The CPU-minutes of a bench are
-the sum over its runs of each run's time from its deck to its last file, and
-the span is the wall time from its first run's start to its last run's end.
-Benches overlap, so the spans do not add up. On a machine with 2 cores the
-same work is estimated at about 75 min wall (143 CPU-minutes over 2 cores;
-not run), inside CI's 120 minutes.
+85dc588 is listed below, as `.ci/run` printed it (`make runtime`). The unit
+is the reference point, the CPU time of one point of the coverage bench's
+tt runs (four 30 ns points of the extracted macro per run, set-up
+included), measured in the same run: 25.8 CPU-s in this run, against about
+12 s on the core of a0134bf, because the extraction grew from 379 to 435
+devices and 1813 to 2159 capacitors with the filters and timers. The run
+had the machine's 8 cores, one ngspice thread per run, and took about 60 min
+wall and 256.7 CPU-minutes (598 reference points) in all, installs, builds,
+tests and faults included. That is above the plan's 550 points, and on a
+machine with 2 cores it would take about 128 min (not run), more than CI's
+120. The codestep (46 points, 19.7 CPU-minutes in one run) and kvco (102
+points) benches cost most. The span is the wall time from a bench's first
+run's start to its last run's end; benches overlap, so spans do not add up.
 
-| bench | runs | CPU-minutes | span (min) |
-|---|---|---|---|
-| coverage | 12 | 9.7 | 1.6 |
-| overlap | 12 | 26.3 | 4.4 |
-| kvco | 3 | 20.2 | 7.1 |
-| prescaler | 15 | 23.9 | 6.2 |
-| startup | 4 | 6.9 | 3.3 |
-| extract_match | 3 | 1.3 | 0.8 |
-| supply | 2 | 1.5 | 3.1 |
-| codestep | 1 | 6.6 | 6.6 |
-| count | 3 | 21.9 | 7.6 |
-| phase_noise | 3 | 0.8 | 0.8 |
-| model | 3 | 9.2 | 3.6 |
-| logic_tb | 1 | 0.1 | 0.1 |
-| reset_x | 1 | under 0.1 | under 0.1 |
-| flow | 1 | 1.9 | 1.9 |
-| all benches | 64 | 130.4 | |
-| core: DRC, LVS, extraction and the layout fault | | under 1 | 0.6 |
-| planted faults of the macro: bank (model, 3 runs), buffer (supply, 1 run), logic (logic_tb) | 5 | 10.4 | 6.2 |
-| whole `.ci/run` (installs, layout, tests, both sign-offs, faults) | | 142.6 | 27.7 |
+| bench | runs | CPU-minutes | reference points | span (min) |
+|---|---|---|---|---|
+| codestep | 1 | 19.7 | 46 | 19.7 |
+| count | 3 | 27.6 | 64 | 9.7 |
+| coverage | 12 | 20.9 | 49 | 3.5 |
+| extract_match | 3 | 2.7 | 6 | 2.7 |
+| flow | 1 | 3.9 | 9 | 3.9 |
+| kvco | 3 | 43.9 | 102 | 15.1 |
+| logic_tb | 1 | 0.2 | 1 | 0.2 |
+| model | 3 | 23.6 | 55 | 11.0 |
+| overlap | 12 | 28.3 | 66 | 5.2 |
+| phase_noise | 3 | 16.2 | 38 | 9.2 |
+| prescaler | 15 | 28.1 | 66 | 7.0 |
+| reset_x | 1 | under 0.1 | 0 | under 0.1 |
+| startup | 4 | 16.4 | 38 | 5.4 |
+| supply | 2 | 4.1 | 10 | 11.5 |
+| all benches | 64 | 235.5 | 549 | |
+| whole run | | 256.7 | 598 | |
 
 ## 6 Documents
 

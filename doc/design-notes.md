@@ -912,6 +912,12 @@ benches at tt and ff_hot, and the coverage, overlap, count, model and
 extract_match rows. The tail step bench has no sign-off row and runs
 outside CI from a configuration that lists nowtune_pair as its cell.
 
+In the CI run of 85dc588 signoff noted that an operating point of the
+startup bench converged only by ngspice's transient fallback, so a node may
+float or be unsettled there. The start-up figures of that run (13.6 to
+32.7 ns) agree with the runs above; which node needed the fallback was not
+found.
+
 ### 13.3 Earlier Attempts
 
 A leaf study of the drawn macro's bias block put a 3 Mohm rhigh and a 48 x 48

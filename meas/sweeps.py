@@ -133,9 +133,8 @@ SETTLE_TIMES_NS = (10.0, 30.0, 100.0, 300.0)
 SETTLE_CYCLES = 8
 
 
-def cycle_mean(time, value, carrier, start):
-    """Mean of value over whole carrier cycles from the first rising crossing after start."""
-    rises = waveform.crossings(time, carrier, 0.0, "rise")
+def cycle_mean(time, value, rises, start):
+    """Mean of value over whole carrier cycles from the first of the rising crossings after start."""
     rises = rises[rises >= start]
     if len(rises) < SETTLE_CYCLES + 1:
         raise MeasureError(f"{len(rises)} carrier cycles after {start * 1e9:.0f} ns, "
@@ -157,10 +156,11 @@ def node_settle(corner, path, record):
     starts = [t * 1e-9 for t in SETTLE_TIMES_NS] + [last]
     if last <= starts[-2]:
         raise MeasureError(f"{path}: ends at {time[-1] * 1e9:.1f} ns, before the last read")
+    rises = waveform.crossings(time, carrier, 0.0, "rise")
     rows = []
     for node in SETTLE_NODES:
         value = waveform.column(columns, node)
-        levels = [cycle_mean(time, value, carrier, start) for start in starts]
+        levels = [cycle_mean(time, value, rises, start) for start in starts]
         rows.append((node, float(value[0]), levels))
         print(f"{node}: {value[0]:.4f} V at the operating point, {levels[0]:.4f} V at 10 ns, "
               f"{levels[-1]:.4f} V at the end, {1e3 * (levels[-1] - levels[0]):+.1f} mV after 10 ns")

@@ -418,6 +418,12 @@ followed and the row, bench or record that covers it.
      - ``point_length`` in ``signoff/pending``; records
        ``node_settle_tt.csv``, ``node_settle_ss_cold.csv`` and
        ``point_length_tt.csv``
+   * - DM7
+     - The tuning-gain table holds only with nothing on vtune. A loop
+       filter's capacitor lowers the gain, the narrow one most.
+     - datasheet
+     - The drive is stated, with the lower loaded gain.
+     - datasheet, section 5.2
 
 7 Review of the Corrected Plan (Second Release)
 ===============================================

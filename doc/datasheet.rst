@@ -241,9 +241,9 @@ and 1.2 V on the extracted core, from a run of 2026-12-23.
 The gain is taken at code 32 from points 0.05 V either side of 0.6 V, with
 vtune driven through 1 kohm from an ideal source and no capacitance on the
 pin. The table below gives it at each corner of the run, with the park
-voltage. A capacitor on vtune, as a loop filter places there, gives a lower
-gain than the table, the narrow-mode gain most. No figure is given here for
-a loaded pin.
+voltage. A capacitor on vtune, as a loop filter places there, lowers the
+narrow-mode gain below the table and moves the wide-mode gain much less. No
+figure is given here for a loaded pin.
 
 .. include:: results.rst
    :start-after: .. begin kvco

@@ -420,9 +420,10 @@ followed and the row, bench or record that covers it.
        ``point_length_tt.csv``
    * - DM7
      - The tuning-gain table holds only with nothing on vtune. A loop
-       filter's capacitor lowers the gain, the narrow one most.
+       filter's capacitor lowers the narrow-mode gain and moves the wide
+       one much less.
      - datasheet
-     - The drive is stated, with the lower loaded gain.
+     - The drive is stated, with the lower loaded narrow-mode gain.
      - datasheet, section 5.2
 
 7 Review of the Corrected Plan (Second Release)
